@@ -1,10 +1,11 @@
 """Specification check: each figure at each corner against the specification's limit.
 
-Reads docs/figures.json (one record per figure), judges every row of
-spec/table.json per view (pre: every corner of the view's list; post: at least
-typ), keeps the binding rows once met in spec/met_once.json, and prints one
-unmet list: rows not met (with their worst and best figures and the failing
-corners) and every item of the brief not yet built (spec/items.json).
+Reads a figure file (one record per figure, each naming its block), judges every row of
+spec/table.json for every block held against it (blocks/<block>/block.json "rows") in every view of
+the table (pre: every corner of the view's list; post: at least typ), keeps the binding rows once
+met in spec/met_once.json (keys <block>/<row>/<view>), and prints one unmet list: rows not met (with
+their worst and best figures and the failing corners), rows no block is held against yet, and every
+item of the brief not yet built (spec/items.json). Each figure is judged by agrelle.verdict.
 
 Exit codes of `python -m agrelle.check`: 0 when no gate fails (the unmet list may
 still hold rows: that blocks a release, not CI), 1 when a binding row recorded as
@@ -18,7 +19,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spec
+from . import spec, verdict
 from .paths import REPO
 
 FIGURES = REPO / "docs" / "figures.json"
@@ -26,8 +27,7 @@ MET_ONCE = REPO / "spec" / "met_once.json"
 ITEMS = REPO / "spec" / "items.json"
 
 
-class CheckInputError(RuntimeError):
-    """A figure file, record or table that cannot be read: never a pass."""
+CheckInputError = verdict.VerdictError    # a figure file, record or table that cannot be read: never a pass
 
 
 def worst(values: list[tuple[str, float]], sense: str) -> tuple[str, float]:
@@ -52,6 +52,7 @@ def best(values: list[tuple[str, float]], sense: str) -> tuple[str, float]:
 class RowVerdict:
     row: spec.Row
     view: str
+    block: str
     status: str                      # met | missed | not built | incomplete
     failing: list[str] = field(default_factory=list)   # corners (with term) that fail
     missing: list[str] = field(default_factory=list)   # required corners with no figure
@@ -62,8 +63,11 @@ class RowVerdict:
         r = self.row
         unit = f" {r.unit}" if r.unit else ""
         lim = f"{r.sense} {r.limit:g}{unit}" + (f" ({r.limit_text})" if r.limit_text else "")
-        head = f"[{r.klass}] {r.id} ({self.view}): {r.quantity} {lim}"
+        who = f"{self.block}, {self.view}" if self.block else self.view
+        head = f"[{r.klass}] {r.id} ({who}): {r.quantity} {lim}"
         if self.status == "not built":
+            if not self.block:
+                return f"{head}: NOT BUILT (no block is held against it yet; bench {r.bench})"
             return f"{head}: NOT BUILT (no bench yet: {r.bench})"
         parts = []
         for t in r.judge_terms():
@@ -90,7 +94,7 @@ def load_figures(path: Path = FIGURES) -> list[dict]:
     if not isinstance(recs, list):
         raise CheckInputError(f"{path}: no 'figures' list")
     for i, r in enumerate(recs):
-        for k in ("corner", "view", "value", "unit", "run"):
+        for k in ("block", "corner", "view", "value", "unit", "run"):
             if k not in r:
                 raise CheckInputError(f"{path}: figure {i} has no {k!r}: {r}")
         if r.get("row") is not None and r["value"] is None:
@@ -99,31 +103,32 @@ def load_figures(path: Path = FIGURES) -> list[dict]:
 
 
 def term_value(rec: dict, term: spec.Term) -> float:
-    if term.name == "value":
-        return float(rec["value"])
-    terms = rec.get("terms") or {}
-    if term.name not in terms:
-        raise CheckInputError(f"figure for row {rec['row']} at {rec['corner']} lacks term {term.name}")
-    return float(terms[term.name])
+    v = verdict.term_value(rec, term)
+    return float("nan") if v is None else float(v)
 
 
-def judge_row(r: spec.Row, view: str, figures: list[dict], required: list[str]) -> RowVerdict:
-    recs = [f for f in figures if f.get("row") == r.id and f["view"] == view]
+def judge_row(r: spec.Row, view: str, figures: list[dict], required: list[str], block: str = "") -> RowVerdict:
+    """One row of one block in one view over its corners. Figures of other blocks are not looked at
+    (records without a block key are taken when no block is named: the gate tests)."""
+    recs = [f for f in figures if f.get("row") == r.id and f["view"] == view
+            and (not block or f.get("block") == block)]
     if not recs:
-        return RowVerdict(r, view, "not built")
+        return RowVerdict(r, view, block, "not built")
     seen = {}
     for f in recs:
         if f["corner"] in seen:
-            raise CheckInputError(f"two figures for row {r.id} at {f['corner']} ({view})")
+            raise CheckInputError(f"two figures for row {r.id} at {f['corner']} ({block or '-'}, {view})")
         seen[f["corner"]] = f
-    v = RowVerdict(r, view, "met")
+    v = RowVerdict(r, view, block, "met")
     v.missing = [c for c in required if c not in seen]
+    fails = {c: dict(verdict.failing_terms(f, r)) for c, f in seen.items()}
     for t in r.judge_terms():
         vals = [(c, term_value(f, t)) for c, f in seen.items()]
         v.worst[t.name] = worst(vals, t.sense)
         v.best[t.name] = best(vals, t.sense)
-        for c, x in vals:
-            if not spec.passes(x, t.sense, t.limit):
+        for c, _ in vals:
+            if t.name in fails[c]:
+                x = fails[c][t.name]
                 v.failing.append(f"{c}" + ("" if t.name == "value" else f" ({t.name}={x:.4g})"))
     if v.failing:
         v.status = "missed"
@@ -132,12 +137,33 @@ def judge_row(r: spec.Row, view: str, figures: list[dict], required: list[str]) 
     return v
 
 
-def judge_all(figures: list[dict], table_path: Path = spec.TABLE) -> list[RowVerdict]:
+def holders() -> dict[str, list[str]]:
+    """Row id -> the blocks held against it (their descriptions' "rows")."""
+    from . import blocks
+    out: dict[str, list[str]] = {}
+    for b in blocks.names():
+        for rid in blocks.desc(b)["rows"]:
+            out.setdefault(rid, []).append(b)
+    return out
+
+
+def judge_all(figures: list[dict], table_path: Path = spec.TABLE, held: dict | None = None) -> list[RowVerdict]:
+    """Every row of the table, for every block held against it, in every view of the table; a row no
+    block holds is one 'not built' verdict per view."""
     table = spec.load_table(table_path)
+    held = holders() if held is None else held
+    known = {r.id for r in spec.rows(table_path)}
+    stray = sorted(set(held) - known)
+    if stray:
+        raise CheckInputError(f"blocks are held against rows the table does not have: {stray}")
     out = []
     for view, vd in table["views"].items():
         for r in spec.rows(table_path):
-            out.append(judge_row(r, view, figures, vd["required_corners"]))
+            for b in held.get(r.id) or [""]:
+                if not b:
+                    out.append(RowVerdict(r, view, "", "not built"))
+                else:
+                    out.append(judge_row(r, view, figures, vd["required_corners"], b))
     return out
 
 
@@ -147,11 +173,15 @@ def load_met_once(path: Path = MET_ONCE) -> dict:
     return json.loads(Path(path).read_text()).get("met", {})
 
 
+def met_key(v: RowVerdict) -> str:
+    return f"{v.block}/{v.row.id}/{v.view}" if v.block else f"{v.row.id}/{v.view}"
+
+
 def regressions(verdicts: list[RowVerdict], met_once: dict) -> list[str]:
     """Binding rows recorded as once met that are now not met (missed, unmeasured or incomplete)."""
     out = []
     for v in verdicts:
-        key = f"{v.row.id}/{v.view}"
+        key = met_key(v)
         if v.row.klass == "binding" and key in met_once and v.status != "met":
             out.append(f"{key} was met ({met_once[key]}) and is now {v.status}: " + v.line())
     return out
@@ -201,7 +231,7 @@ def main(argv=None) -> int:
         return 2
     if a.record:
         for v in verdicts:
-            key = f"{v.row.id}/{v.view}"
+            key = met_key(v)
             if v.row.klass == "binding" and v.status == "met" and key not in met_once:
                 met_once[key] = a.run or "recorded"
         a.met_once.write_text(json.dumps({"met": met_once}, indent=1, sort_keys=True) + "\n")

@@ -1,9 +1,11 @@
-"""Planted faults: each is a patch in tests/faults/ applied to a copy of the repository; the named
-check must fail on the patched copy (and pass on the clean design, which the main job shows).
+"""Planted faults: each is a patch in its block's folder (blocks/<block>/faults/, listed in the
+block's description) applied to a copy of the repository; the named check, run on every block with
+the faults step that holds that block, must fail on the patched copy (and pass on the clean design,
+which the main job shows).
 
-The list is fixed (FAULTS below); nothing here is chosen by a commit's hash or count. A patch that
-does not apply, a check that cannot run (exit 2 or a crash) or a check that passes on the faulty
-copy fails this step. Run: python -m agrelle.faults [name ...]
+The list is fixed (the descriptions); nothing here is chosen by a commit's hash or count. A patch
+that does not apply, a check that cannot run (exit 2 or a crash) or a check that passes on the
+faulty copy fails this step. Run: python -m agrelle.faults [--block B] [name ...]
 """
 from __future__ import annotations
 
@@ -17,41 +19,35 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import blocks
 from .paths import BUILD, REPO
 
 
 @dataclass(frozen=True)
 class Fault:
     name: str
-    patch: str
+    patch: str          # path under the owning block's folder
     check: str          # lvs | drc | ring | row:<id>[,<id>]
     expect: str         # "fail": the check must fail; "pass": it must pass (a change inside a tolerance)
     why: str
     also_pass: tuple = ()   # checks that must still pass on the copy ("LVS alone fails")
     says: str = ""          # text the failing check must print (the rule or device it names)
+    owner: str = ""         # the block whose folder holds the patch
+    top: str = ""           # the block the check runs on
 
 
-FAULTS = [
-    Fault("lvs_cap_width", "lvs_cap_width.patch", "lvs", "fail",
-          "the schematic's CS cap_cmim 0.01 um wider than the drawn one (the deck compares MIM sizes exactly)",
-          also_pass=("drc", "ring")),
-    Fault("lvs_spiral_width_inside", "lvs_spiral_width_inside.patch", "lvs", "pass",
-          "one spiral's LVS width 4 % off, inside the deck's 5 % inductor tolerance"),
-    Fault("lvs_spiral_width_past", "lvs_spiral_width_past.patch", "lvs", "fail",
-          "one spiral's LVS width 6 % off, just past the deck's 5 % inductor tolerance"),
-    Fault("lvs_port_swap", "lvs_port_swap.patch", "lvs", "fail",
-          "COL and RFOUT swapped in the pa_load subcircuit line the top instantiates by position",
-          also_pass=("drc", "ring")),
-    Fault("lvs_short", "lvs_short.patch", "lvs", "fail", "two nets shorted in the layout"),
-    Fault("lvs_open", "lvs_open.patch", "lvs", "fail", "one net opened in the layout"),
-    Fault("drc_spacing", "drc_spacing.patch", "drc", "fail", "a spacing cut just below a rule's minimum (TM1.b)",
-          says="TM1.b"),
-    Fault("ring_deleted", "ring_deleted.patch", "ring", "fail", "substrate ring deleted around one npn13G2"),
-    Fault("emitter_halved", "emitter_halved.patch", "row:op1db", "fail", "emitter length of the output devices halved"),
-    Fault("rb_shorted", "rb_shorted.patch", "row:k", "fail", "base stabilising resistor shorted"),
-]
-
-FAULT_DIR = REPO / "tests" / "faults"
+def listed(block: str | None = None) -> list[Fault]:
+    """Every planted fault of every block with the faults step (or of `block`), in description order."""
+    out = []
+    for top in blocks.select("faults", block):
+        for owner, f in blocks.faults_for(top):
+            out.append(Fault(f["name"], f["patch"], f["check"], f["expect"], f["why"], tuple(f["also_pass"]),
+                             f["says"], owner, top))
+    names = [(f.top, f.name) for f in out]
+    dup = {n for n in names if names.count(n) > 1}
+    if dup:
+        raise blocks.BlockError(f"fault names used twice: {sorted(dup)}")
+    return out
 
 
 def _copy_repo(dst: Path) -> None:
@@ -74,24 +70,24 @@ def patch_header_ok(text: str) -> bool:
     return "deliberate test bug" in head
 
 
-def _cmd(check: str) -> list[str]:
+def _cmd(check: str, top: str) -> list[list[str]]:
     py = str(REPO / ".venv" / "bin" / "python")
     if check in ("lvs", "drc", "ring"):
-        steps = [[py, "-m", "agrelle.layout.pa", "--design", "build/analysis/design.json", "--out", "build/layout"]]
+        steps = [[py, "-m", "agrelle.layout", "--block", top]]
         if check == "lvs":
-            steps.insert(0, [py, "-m", "agrelle.flow", "netlist"])
-        steps.append([py, "-m", "agrelle.signoff.cli", check] + (["--mp", "2"] if check == "drc" else []))
+            steps.insert(0, [py, "-m", "agrelle.flow", "netlist", "--block", top])
+        steps.append([py, "-m", "agrelle.signoff.cli", check, "--block", top] + (["--mp", "2"] if check == "drc" else []))
         return steps
     if check.startswith("row:"):
-        return [[py, "-m", "agrelle.flow", "rowcheck", "--rows", check[4:], "--workers", "3"]]
+        return [[py, "-m", "agrelle.flow", "rowcheck", "--block", top, "--rows", check[4:], "--workers", "3"]]
     raise ValueError(check)
 
 
-def run_check(copy: Path, check: str, log, says: str = "") -> int:
+def run_check(copy: Path, check: str, log, says: str = "", top: str = "") -> int:
     """0 pass, 1 fail, 2 could not run (a step before the check failed or crashed). With `says`, a
     failure counts only when the check's output names it (else 2: failed for another reason)."""
     env = dict(os.environ, PDK="ihp-sg13g2", AGRELLE_BUILD=str(copy / "build"))
-    steps = _cmd(check)
+    steps = _cmd(check, top)
     for i, c in enumerate(steps):
         p = subprocess.run(c, cwd=copy, env=env, capture_output=True, text=True, timeout=3600)
         log.write(f"$ {' '.join(c[1:])}\n(exit {p.returncode})\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}\n")
@@ -109,8 +105,8 @@ def run_check(copy: Path, check: str, log, says: str = "") -> int:
 
 
 def run_fault(f: Fault, keep: bool = False) -> dict:
-    patch = FAULT_DIR / f.patch
-    res = {"fault": f.name, "check": f.check, "expect": f.expect, "why": f.why}
+    patch = blocks.BLOCKS / f.owner / f.patch
+    res = {"fault": f.name, "block": f.owner, "on": f.top, "check": f.check, "expect": f.expect, "why": f.why}
     if not patch.is_file():
         return {**res, "ok": False, "detail": f"patch missing: {patch}"}
     if not patch_header_ok(patch.read_text()):
@@ -119,11 +115,12 @@ def run_fault(f: Fault, keep: bool = False) -> dict:
     copy = tmp / "repo"
     copy.mkdir()
     _copy_repo(copy)
-    design = BUILD / "analysis" / "design.json"
-    if not design.is_file():
-        return {**res, "ok": False, "detail": f"{design} missing: run the analysis first"}
-    (copy / "build" / "analysis").mkdir(parents=True)
-    shutil.copy2(design, copy / "build" / "analysis" / "design.json")
+    for b in blocks.under(f.top):
+        design = blocks.design_path(b)
+        if not design.is_file():
+            return {**res, "ok": False, "detail": f"{design} missing: run the analysis first"}
+        (copy / "build" / b).mkdir(parents=True, exist_ok=True)
+        shutil.copy2(design, copy / "build" / b / "design.json")
     p = subprocess.run(["git", "apply", "--unsafe-paths", "--directory=", str(patch)], cwd=copy,
                        capture_output=True, text=True)
     if p.returncode != 0:
@@ -131,8 +128,8 @@ def run_fault(f: Fault, keep: bool = False) -> dict:
     if p.returncode != 0:
         return {**res, "ok": False, "detail": f"patch does not apply: {p.stdout}{p.stderr}"}
     with open(tmp / "fault.log", "w") as log:
-        rc = run_check(copy, f.check, log, f.says)
-        others = {c: run_check(copy, c, log) for c in f.also_pass}
+        rc = run_check(copy, f.check, log, f.says, f.top)
+        others = {c: run_check(copy, c, log, "", f.top) for c in f.also_pass}
     want = 1 if f.expect == "fail" else 0
     ok = rc == want and all(v == 0 for v in others.values())
     word = {0: "passed", 1: "failed", 2: "could not run"}
@@ -146,16 +143,26 @@ def run_fault(f: Fault, keep: bool = False) -> dict:
 
 
 def main(argv=None) -> int:
-    names = (argv if argv is not None else sys.argv[1:])
-    todo = [f for f in FAULTS if not names or f.name in names]
-    if names and len(todo) != len(names):
+    import argparse
+    ap = argparse.ArgumentParser(description="planted faults, each on a copy")
+    ap.add_argument("--block", default=None, help="block(s) with the faults step; default: every one")
+    ap.add_argument("names", nargs="*")
+    a = ap.parse_args(argv)
+    try:
+        every = listed(a.block)
+    except Exception as e:
+        print(f"FAULTS CANNOT RUN: {type(e).__name__}: {e}", file=sys.stderr)
+        return 2
+    names = a.names
+    todo = [f for f in every if not names or f.name in names]
+    if names and len({f.name for f in todo}) != len(set(names)):
         print(f"unknown fault in {names}", file=sys.stderr)
         return 2
     BUILD.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=3) as ex:
         results = list(ex.map(run_fault, todo))
     for r in results:
-        print(f"{'ok  ' if r['ok'] else 'MISS'} {r['fault']}: {r['why']} -> {r['detail']}")
+        print(f"{'ok  ' if r['ok'] else 'MISS'} {r['fault']} ({r['block']}, checked on {r['on']}): {r['why']} -> {r['detail']}")
     (BUILD / "reports").mkdir(parents=True, exist_ok=True)
     (BUILD / "reports" / "faults.json").write_text(json.dumps(results, indent=1) + "\n")
     bad = [r for r in results if not r["ok"]]

@@ -1,10 +1,23 @@
-"""The main job's simulation steps: netlists from the schematics, the benches at every corner
-for a view (pre: schematic netlist; post: post-layout netlist), and the figure records.
+"""The main job's simulation steps, for every block whose description lists the step (or the blocks
+named with --block, comma-separated; `make <step> BLOCK=...`):
 
-  python -m agrelle.flow netlist        xschem schematics -> build/netlist/schematic/
-  python -m agrelle.flow sim            pre-layout benches at typ, slow, fast -> build/figures_pre.json
-  python -m agrelle.flow post           post-layout benches at typ -> build/figures_post.json
-  python -m agrelle.flow figures        merge -> build/figures.json (docs/figures.json is its committed copy)
+  python -m agrelle.flow analysis  [--block B]  the block's hand analysis -> build/<b>/design.json for it
+                                                and every block under it, build/<B>/figures_analysis.json,
+                                                build/<B>/analysis/report.txt
+  python -m agrelle.flow views     [--check]    write every xschem view (composites too), or compare them
+                                                with the committed files (exit 1 on a difference)
+  python -m agrelle.flow netlist   [--block B]  leaf schematics and symbols from the designs, xschem
+                                                netlists -> build/<B>/netlist/
+  python -m agrelle.flow sim       [--block B]  pre-layout benches of the block's rows at the table's
+                                                corners -> build/<B>/figures_pre.json
+  python -m agrelle.flow post      [--block B]  the same benches on the post-layout netlist
+                                                -> build/<B>/figures_post.json
+  python -m agrelle.flow figures                every block's figure files, judged -> build/figures.json
+  python -m agrelle.flow rowcheck  --block B --rows r1,r2   fresh pre-layout run, rows judged (faults)
+
+Benches are chosen by the specification rows' bench names (spec/table.json "bench"); a block's
+description gives each bench's pin map, the design fields that set its supplies and its probes.
+Every unexpected exception exits 2 with its message (a step that cannot run is never a pass).
 """
 from __future__ import annotations
 
@@ -15,71 +28,121 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import analysis, cell, schematic, spec
-from .benches import power, sparam
-from .paths import BUILD, REPO, run_dir
+from . import blocks, circuit, schematic, spec, verdict
+from .benches import Dut, power, sparam
+from .paths import BUILD, run_dir
 
 SIG = 4  # significant digits kept in figure records
-
-
-def design() -> dict:
-    p = BUILD / "analysis" / "design.json"
-    if not p.is_file():
-        raise FileNotFoundError(f"{p} missing: run `make analysis` first")
-    return json.loads(p.read_text())
-
-
-def netlists(d: dict | None = None) -> dict:
-    """Write the schematics (blocks/pa_ab/) and netlist them with xschem; the simulation DUT file
-    holds our spiral models and the xschem simulation netlist."""
-    d = d or design()
-    schematic.write(d)
-    out = run_dir("netlist", "schematic")
-    sim = schematic.netlist(REPO / "blocks" / "pa_ab" / "pa_ab.sch", out, lvs=False)
-    lvs = schematic.netlist(REPO / "blocks" / "pa_ab" / "pa_ab.sch", out, lvs=True)
-    dut = out / "dut_pre.spice"
-    dut.write_text("* DUT for the pre-layout benches: our spiral models + xschem netlist of pa_ab\n"
-                   + analysis.spiral_models(d) + "\n" + sim.read_text())
-    return {"sim": sim, "lvs": lvs, "dut": dut}
+F0 = 28e9
 
 
 def _r(x: float) -> float:
     return float(f"{x:.{SIG}g}")
 
 
-def _run_id(bench: str, corner: str, view: str, dut: Path) -> str:
+# ---------------------------------------------------------------- designs, views, netlists
+def designs(block: str) -> dict:
+    return blocks.load_designs(block)
+
+
+def tops() -> list[str]:
+    """Blocks that are no other block's child."""
+    kids = {c["block"] for n in blocks.names() for c in blocks.desc(n)["children"]}
+    return [n for n in blocks.names() if n not in kids]
+
+
+def views(check: bool = False) -> int:
+    bad = []
+    for t in tops():
+        cs = blocks.circuits(t, designs(t))
+        if check:
+            bad += schematic.check_views(cs, t)
+        else:
+            for f in schematic.write(cs, t, composites=True):
+                print(f"wrote {f}")
+    for b in bad:
+        print("STALE VIEW: " + b)
+    return 1 if bad else 0
+
+
+def netlists(block: str, records: dict | None = None) -> dict:
+    """Write the leaf schematics and the symbols under `block` from the designs and netlist the block's
+    schematic with xschem; the simulation DUT file holds our spiral models and the xschem netlist."""
+    records = records or designs(block)
+    cs = blocks.circuits(block, records)
+    schematic.write(cs, block)
+    out = run_dir(block, "netlist")
+    sch = blocks.BLOCKS / block / f"{block}.sch"
+    sim = schematic.netlist(sch, out, lvs=False)
+    lvs = schematic.netlist(sch, out, lvs=True)
+    dut = out / "dut_pre.spice"
+    dut.write_text(f"* DUT for the pre-layout benches: our spiral models + xschem netlist of {block}\n"
+                   + circuit.spiral_models(cs, block, F0) + "\n" + sim.read_text())
+    return {"sim": sim, "lvs": lvs, "dut": dut}
+
+
+# ---------------------------------------------------------------- benches by row
+def _run_id(block: str, bench: str, corner: str, view: str, dut: Path) -> str:
     # comment lines are left out: xschem writes the schematic's absolute path into them
     body = "\n".join(l for l in dut.read_text().splitlines() if not l.lstrip().startswith("*"))
     h = hashlib.sha256(body.encode()).hexdigest()[:10]
-    return f"{bench}/{view}/{corner} on DUT netlist sha256:{h} (ngspice-45)"
+    return f"{block}: {bench}/{view}/{corner} on DUT netlist sha256:{h} (ngspice-45)"
 
 
-def figures_for(view: str, corner: str, sp: dict, pw: dict, dut: Path) -> list[dict]:
-    rs = _run_id("sparam", corner, view, dut)
-    rp = _run_id("power", corner, view, dut)
-    base = {"corner": corner, "view": view}
-    f = []
+def _sparam_figs(sp: dict) -> list[tuple]:
+    """(row, value, unit, quantity, extra) of the S-parameter bench."""
+    return [
+        ("s11", sp["s11_db_f0"], "dB", "S11 at 28 GHz", {}),
+        ("k", sp["k_min"], "", "Rollett K, least over 1-100 GHz",
+         {"terms": {"K_min": _r(sp["k_min"]), "delta_max": _r(sp["delta_abs_max"])},
+          "at": {"K_min_GHz": _r(sp["k_min_freq"] / 1e9), "delta_max_GHz": _r(sp["delta_abs_max_freq"] / 1e9)}}),
+        (None, sp["s21_db_f0"], "dB", "S21 at 28 GHz", {}),
+        (None, sp["s22_db_f0"], "dB", "S22 at 28 GHz", {}),
+        (None, sp["mu_min"], "", "mu (Edwards-Sinsky), least over 1-100 GHz", {"at": {"GHz": _r(sp["mu_min_freq"] / 1e9)}}),
+    ]
 
-    def add(row, value, unit, run, **kw):
-        f.append({**base, "row": row, "value": _r(value), "unit": unit, "run": run, **kw})
-    add("gain_ss", pw["gain_ss_db"], "dB", rp, quantity="Small-signal gain (transducer, lowest Pin of the sweep)")
-    add("s11", sp["s11_db_f0"], "dB", rs, quantity="S11 at 28 GHz")
-    add("k", sp["k_min"], "", rs, quantity="Rollett K, least over 1-100 GHz",
-        terms={"K_min": _r(sp["k_min"]), "delta_max": _r(sp["delta_abs_max"])},
-        at={"K_min_GHz": _r(sp["k_min_freq"] / 1e9), "delta_max_GHz": _r(sp["delta_abs_max_freq"] / 1e9)})
-    add("op1db", pw["op1db_dbm"], "dBm", rp, quantity="OP1dB")
-    add("pae", pw["pae_peak_pct"], "%", rp, quantity="Peak PAE", at={"Pin_dBm": pw["pae_peak_pin_dbm"]})
-    add("psat", pw["psat_dbm"], "dBm", rp, quantity="Psat (greatest Pout of the sweep)",
-        at={"Pin_dBm": pw["psat_pin_dbm"], "top_Pin_dBm": pw["pin_top_dbm"]})
-    add("vce_peak", pw["vce_peak_v"], "V", rp, quantity="Peak collector-emitter voltage over the sweep",
-        at={"Pin_dBm": pw["vce_peak_pin_dbm"]})
-    add(None, sp["s21_db_f0"], "dB", rs, quantity="S21 at 28 GHz")
-    add(None, sp["s22_db_f0"], "dB", rs, quantity="S22 at 28 GHz")
-    add(None, sp["mu_min"], "", rs, quantity="mu (Edwards-Sinsky), least over 1-100 GHz",
-        at={"GHz": _r(sp["mu_min_freq"] / 1e9)})
-    add(None, pw["ip1db_dbm"], "dBm", rp, quantity="IP1dB")
-    add(None, pw["table"][0]["pdc_w"] * 1e3, "mW", rp, quantity="PDC at the lowest Pin (all supplies)")
-    return f
+
+def _power_figs(pw: dict) -> list[tuple]:
+    return [
+        ("gain_ss", pw["gain_ss_db"], "dB", "Small-signal gain (transducer, lowest Pin of the sweep)", {}),
+        ("op1db", pw["op1db_dbm"], "dBm", "OP1dB", {}),
+        ("pae", pw["pae_peak_pct"], "%", "Peak PAE", {"at": {"Pin_dBm": pw["pae_peak_pin_dbm"]}}),
+        ("psat", pw["psat_dbm"], "dBm", "Psat (greatest Pout of the sweep)",
+         {"at": {"Pin_dBm": pw["psat_pin_dbm"], "top_Pin_dBm": pw["pin_top_dbm"]}}),
+        ("vce_peak", pw["vce_peak_v"], "V", "Peak collector-emitter voltage over the sweep",
+         {"at": {"Pin_dBm": pw["vce_peak_pin_dbm"]}}),
+        (None, pw["ip1db_dbm"], "dBm", "IP1dB", {}),
+        (None, pw["table"][0]["pdc_w"] * 1e3, "mW", "PDC at the lowest Pin (all supplies)", {}),
+    ]
+
+
+def _supplies(block: str, bench: dict, rec) -> dict:
+    out = {}
+    for role, field in (bench.get("supplies") or {}).items():
+        if not hasattr(rec, field):
+            raise blocks.BlockError(f"{block}: a bench supply names design field {field!r}, which "
+                                    f"{type(rec).__module__}.Design does not have")
+        out[role] = float(getattr(rec, field))
+    return out
+
+
+def _run_sparam(dut: Dut, corner: str, sup: dict, probes: dict, tag: str) -> dict:
+    return sparam.run_sparam(dut, corner, vcc=sup["vcc"], ibias=sup["ibias"], tag=tag)
+
+
+def _run_power(dut: Dut, corner: str, sup: dict, probes: dict, tag: str) -> dict:
+    return power.power_sweep(dut, corner, vcc=sup["vcc"], ibias=sup["ibias"], tag=tag,
+                             col_node=probes["collector"].lower(), workers=1)
+
+
+# bench name (spec/table.json "bench") -> (runner, figures). A row whose bench is not here is not built.
+BENCHES = {"sparam": (_run_sparam, _sparam_figs), "power": (_run_power, _power_figs)}
+
+
+def benches_of(block: str) -> list[str]:
+    """The benches the block's rows name that exist, in the registry's order."""
+    want = {spec.row(r).bench for r in blocks.desc(block)["rows"]}
+    return [b for b in BENCHES if b in want]
 
 
 S21_VS_GAIN_DB = 0.5   # .sp S21 at 28 GHz and the power sweep's lowest-Pin gain: two simulations, one figure
@@ -94,92 +157,148 @@ def crosscheck(sp: dict, pw: dict) -> None:
                            f"{pw['gain_ss_db']:.3f} dB differ by {d:+.3f} dB (> {S21_VS_GAIN_DB} dB)")
 
 
-def run_view(view: str, dut: Path, corner_names: list[str], workers: int = 3) -> list[dict]:
-    d = design()
-    figs = []
+def run_view(block: str, view: str, dut_file: Path, corner_names: list[str], workers: int = 3) -> list[dict]:
+    """Every bench of the block's rows at each corner, on one DUT file; the figure records."""
+    d = blocks.desc(block)
+    rec = designs(block)[block]
+    held = set(d["rows"])
+    names = benches_of(block)
+    if not names:
+        raise blocks.BlockError(f"{block}: none of its rows {d['rows']} has a built bench")
 
     def one(c):
-        sp = sparam.run_sparam((dut, cell.TOP), c, vcc=d["vcc"], ibias=d["ibias"], tag=f"{view}_sparam")
-        pw = power.power_sweep((dut, cell.TOP), c, vcc=d["vcc"], ibias=d["ibias"], tag=f"{view}_power",
-                               col_node="col", workers=1)
-        crosscheck(sp, pw)
-        return figures_for(view, c, sp, pw, dut), sp, pw
+        res, figs = {}, []
+        for bname in names:
+            bd = d["benches"].get(bname)
+            if bd is None:
+                raise blocks.BlockError(f"{block}: rows name bench {bname} but the description has no pin map for it")
+            dut = Dut(dut_file, block, dict(bd["pins"]))
+            runner, figfun = BENCHES[bname]
+            res[bname] = runner(dut, c, _supplies(block, bd, rec), bd.get("probes") or {},
+                                f"{block}_{view}_{bname}")
+            rid = _run_id(block, bname, c, view, dut_file)
+            for row, value, unit, quantity, extra in figfun(res[bname]):
+                figs.append({"block": block, "corner": c, "view": view, "row": row if row in held else None,
+                             "value": _r(value), "unit": unit, "run": rid, "quantity": quantity, **extra})
+        if "sparam" in res and "power" in res:
+            crosscheck(res["sparam"], res["power"])
+        return figs, res
 
     with ThreadPoolExecutor(max_workers=min(workers, len(corner_names))) as ex:
-        res = list(ex.map(one, corner_names))
-    out = run_dir("reports")
-    for c, (f, sp, pw) in zip(corner_names, res):
+        out = list(ex.map(one, corner_names))
+    rep = run_dir("reports", block)
+    figs = []
+    for c, (f, res) in zip(corner_names, out):
         figs += f
-        (out / f"power_{view}_{c}.txt").write_text(power.format_table(pw) + "\n")
+        if "power" in res:
+            (rep / f"power_{view}_{c}.txt").write_text(power.format_table(res["power"]) + "\n")
     return figs
 
 
 def judged(rec: dict) -> dict:
-    """A figure record with its row's limit, sense and unit and its own verdict at its corner (a row
-    with two terms, such as k, meets only when both do); figures with no row get verdict 'no limit'."""
+    """A figure record with its row's limit, sense and unit and its own verdict at its corner
+    (agrelle.verdict); figures with no row get verdict 'no limit'."""
     rec = dict(rec)
     if not rec.get("row"):
         rec.update(limit=None, sense=None, verdict="no limit")
         return rec
     r = spec.row(rec["row"])
-    terms = r.judge_terms()
-    ok = all(spec.passes(rec["value"] if t.name == "value" else (rec.get("terms") or {}).get(t.name), t.sense, t.limit)
-             for t in terms)
-    rec.update(limit=r.limit, sense=r.sense, verdict="meets" if ok else "misses")
+    rec.update(limit=r.limit, sense=r.sense, verdict=verdict.judge(rec, r))
     if r.terms:
-        rec["term_limits"] = {t.name: [t.sense, t.limit] for t in terms}
+        rec["term_limits"] = {t.name: [t.sense, t.limit] for t in r.judge_terms()}
     return rec
 
 
-def rowcheck(rows: list[str], workers: int = 3) -> int:
+def figure_parts(block: str) -> list[tuple[str, Path]]:
+    d = blocks.desc(block)["steps"]
+    return [(s, BUILD / block / f) for s, f in (("analysis", "figures_analysis.json"), ("sim", "figures_pre.json"),
+                                                ("post", "figures_post.json")) if s in d]
+
+
+def merge() -> Path:
+    figs = []
+    for b in blocks.names():
+        for step, p in figure_parts(b):
+            if not p.is_file():
+                raise FileNotFoundError(f"{p} missing: step {step} of {b} has not run")
+            figs += json.loads(p.read_text())
+    out = BUILD / "figures.json"
+    out.write_text(json.dumps({"figures": [judged(f) for f in figs]}, indent=1) + "\n")
+    return out
+
+
+def rowcheck(block: str, rows: list[str], workers: int = 3) -> int:
     """Run the pre-layout benches at every corner of the pre view and judge the named rows:
     exit 0 when all are met, 1 when one is missed. Used by the planted faults on a copy."""
     from . import check
     if not rows:
         raise SystemExit("rowcheck needs --rows")
-    n = netlists()
+    n = netlists(block)
     corners = spec.load_table()["views"]["pre"]["required_corners"]
-    figs = run_view("pre", n["dut"], corners, workers)
-    (BUILD / "figures_rowcheck.json").write_text(json.dumps(figs, indent=1) + "\n")
+    figs = run_view(block, "pre", n["dut"], corners, workers)
+    (BUILD / block / "figures_rowcheck.json").write_text(json.dumps(figs, indent=1) + "\n")
     bad = 0
     for rid in rows:
-        v = check.judge_row(spec.row(rid), "pre", figs, corners)
+        v = check.judge_row(spec.row(rid), "pre", figs, corners, block)
         print(("met: " if v.status == "met" else "NOT MET: ") + v.line())
         bad += v.status != "met"
     return 1 if bad else 0
 
 
+def analysis(block: str) -> None:
+    run = run_dir(block, "analysis")
+    recs, figs, rep = blocks.module(block, "analysis").analyse(run)
+    missing = [n for n in blocks.under(block) if n not in recs]
+    if missing:
+        raise blocks.BlockError(f"{block}'s analysis returned no design for {missing}")
+    for p in blocks.save_designs({n: recs[n] for n in blocks.under(block)}):
+        print(f"wrote {p}")
+    (BUILD / block / "figures_analysis.json").write_text(json.dumps(figs, indent=1) + "\n")
+    (run / "report.txt").write_text("\n".join(rep) + "\n")
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser()
-    ap.add_argument("step", choices=["netlist", "sim", "post", "figures", "rowcheck"])
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("step", choices=["analysis", "views", "netlist", "sim", "post", "figures", "rowcheck"])
+    ap.add_argument("--block", default=None, help="block(s), comma-separated; default: every block with the step")
     ap.add_argument("--workers", type=int, default=3)
+    ap.add_argument("--check", action="store_true", help="views: compare with the committed files")
     ap.add_argument("--rows", default="", help="rowcheck: comma-separated row ids judged on a fresh pre-layout run")
     a = ap.parse_args(argv)
-    if a.step == "rowcheck":
-        return rowcheck([r for r in a.rows.split(",") if r], a.workers)
-    if a.step == "netlist":
-        print({k: str(v) for k, v in netlists().items()})
-    elif a.step == "sim":
-        n = netlists()
-        corners = spec.load_table()["views"]["pre"]["required_corners"]
-        figs = run_view("pre", n["dut"], corners, a.workers)
-        (BUILD / "figures_pre.json").write_text(json.dumps(figs, indent=1) + "\n")
-    elif a.step == "post":
-        dut = BUILD / "netlist" / "post" / "dut_post.spice"
-        if not dut.is_file():
-            raise FileNotFoundError(f"{dut} missing: run `make pex` first")
-        corners = spec.load_table()["views"]["post"]["required_corners"]
-        figs = run_view("post", dut, corners, a.workers)
-        (BUILD / "figures_post.json").write_text(json.dumps(figs, indent=1) + "\n")
-    elif a.step == "figures":
-        figs = []
-        for part in ("figures_analysis.json", "figures_pre.json", "figures_post.json"):
-            p = BUILD / part
-            if not p.is_file():
-                raise FileNotFoundError(f"{p} missing: its step has not run")
-            figs += json.loads(p.read_text())
-        (BUILD / "figures.json").write_text(json.dumps({"figures": [judged(f) for f in figs]}, indent=1) + "\n")
-    return 0
+    try:
+        if a.step == "rowcheck":
+            if not a.block:
+                raise SystemExit("rowcheck needs --block")
+            return rowcheck(a.block, [r for r in a.rows.split(",") if r], a.workers)
+        if a.step == "views":
+            return views(a.check)
+        if a.step == "figures":
+            print(merge())
+            return 0
+        step = {"analysis": "analysis", "netlist": "netlist", "sim": "sim", "post": "post"}[a.step]
+        for b in blocks.select(step, a.block):
+            if a.step == "analysis":
+                analysis(b)
+            elif a.step == "netlist":
+                print({k: str(v) for k, v in netlists(b).items()})
+            elif a.step == "sim":
+                n = netlists(b)
+                corners = spec.load_table()["views"]["pre"]["required_corners"]
+                figs = run_view(b, "pre", n["dut"], corners, a.workers)
+                (BUILD / b / "figures_pre.json").write_text(json.dumps(figs, indent=1) + "\n")
+            elif a.step == "post":
+                dut = BUILD / b / "post" / "dut_post.spice"
+                if not dut.is_file():
+                    raise FileNotFoundError(f"{dut} missing: run `make pex BLOCK={b}` first")
+                corners = spec.load_table()["views"]["post"]["required_corners"]
+                figs = run_view(b, "post", dut, corners, a.workers)
+                (BUILD / b / "figures_post.json").write_text(json.dumps(figs, indent=1) + "\n")
+        return 0
+    except SystemExit:
+        raise
+    except Exception as e:  # a step that cannot run fails with its reason (exit 2, never a pass)
+        print(f"FLOW STEP {a.step} CANNOT RUN: {type(e).__name__}: {e}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -4,17 +4,22 @@ What it is built from (nothing here extracts inductance; no field solver is run)
   - devices and nets: the kit's LVS extraction of the drawn layout (run_lvs.py's
     <layout>_extracted.cir, written by `make lvs`), flattened here; npn13G2, rppd and cap_cmim
     become the kit's simulation models with the extracted sizes; each extracted `inductor` becomes
-    our lumped spiral model of the design spiral whose LVS parameters (w, s, d, nr_r) it carries;
+    our lumped spiral model of the schematic spiral it is matched to, after checking that it carries
+    that spiral's LVS parameters (w, s, d within the deck's 5 %, nr_r);
   - capacitance: klayout-pex 2.5D in CC mode with --blackbox (agrelle.signoff.pex), every
-    net-to-net and net-to-substrate entry of its table, the substrate being GND (every substrate
-    ring is wired to GND);
-  - series R and L of every drawn route longer than 5 um (build/layout/routes.json, written by the
+    net-to-net and net-to-substrate entry of its table, the substrate being the top block's substrate
+    net (its description's "substrate"; every substrate ring is wired to it);
+  - series R and L of every drawn route longer than 5 um (build/<block>/layout/routes.json, written by the
     layout generator from what it drew): R from the layer's sheet resistance (SG13G2 Process
     Specification, section 2.13) times length/width with the skin-effect factor at 28 GHz for the
     layer's thickness (section 2.16), L the self partial inductance of a straight bar (Greenhouse),
     inserted between the device terminal and its net. Lumped models of the drawn geometry.
 
-  python -m agrelle.post build   -> build/netlist/post/dut_post.spice (+ pex table, report)
+  python -m agrelle.post build [--block B]   -> build/<B>/post/dut_post.spice (+ pex table, report)
+  python -m agrelle.post snapshot --block B  -> blocks/<B>/parasitics.json (the back-annotation input)
+
+Everything is read from the top block's circuits (agrelle.blocks / agrelle.circuit) and the device
+table (agrelle.devices); nothing here names a block or a device.
 """
 from __future__ import annotations
 
@@ -25,17 +30,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cell
+from . import blocks, circuit, devices, passives
 from .paths import BUILD, run_dir
 
-F0 = 28e9
-MU0 = 4e-7 * math.pi
-# Sheet resistance (ohm/sq, target; Process Specification 2.13 snake structures) and thickness (m, 2.16)
-LAYER_RT = {
-    "Metal1": (0.115, 0.42e-6), "Metal2": (0.088, 0.49e-6), "Metal3": (0.088, 0.49e-6),
-    "Metal4": (0.088, 0.49e-6), "Metal5": (0.088, 0.49e-6),
-    "TopMetal1": (0.018, 2.0e-6), "TopMetal2": (0.011, 3.0e-6),
-}
+F0 = passives.F0
 
 
 class PostError(RuntimeError):
@@ -55,17 +53,13 @@ _LINE_DEV = re.compile(r"^([QRCL]\S*)\s+(.*)$")
 
 
 def _num(v: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
-    if not m:
-        raise PostError(f"cannot read number {v!r}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    s = m.group(2).lower()
-    if s not in scale:
-        raise PostError(f"unknown unit in {v!r}")
-    return float(m.group(1)) * scale[s]
+    try:
+        return devices._num(v)
+    except devices.DeviceError as e:
+        raise PostError(str(e)) from None
 
 
-_NTERM = {"npn13G2": 4, "rppd": 3, "cap_cmim": 2, "inductor": 3}
+_NTERM = {k.extracted: k.extracted_nterm for k in devices.KINDS.values()}
 
 
 def parse_extracted(text: str) -> dict:
@@ -155,48 +149,59 @@ def flatten(subs: dict, top: str) -> tuple[list, list]:
 
 
 # ------------------------------------------------------------------ routes
-def skin_factor(t: float, rs: float, f: float = F0) -> float:
-    rho = rs * t
-    delta = math.sqrt(rho / (math.pi * f * MU0))
-    return t / (delta * (1 - math.exp(-t / delta)))
-
-
-def bar_L(l_um: float, w_um: float, t_um: float) -> float:
-    """Self partial inductance of a straight bar (Greenhouse 1974): mu0 l/2pi (ln(2l/(w+t)) + 0.5 + (w+t)/3l)."""
-    l, wt = l_um * 1e-6, (w_um + t_um) * 1e-6
-    return MU0 * l / (2 * math.pi) * (math.log(2 * l / wt) + 0.50049 + wt / (3 * l))
-
-
 def route_rl(layer: str, length_um: float, width_um: float) -> tuple[float, float]:
-    if layer not in LAYER_RT:
-        raise PostError(f"route on unknown layer {layer!r}")
-    if not (length_um > 0 and width_um > 0):
-        raise PostError(f"route of length {length_um} and width {width_um}")
-    rs, t = LAYER_RT[layer]
-    r = rs * length_um / width_um * skin_factor(t, rs)
-    return r, bar_L(length_um, width_um, t * 1e6)
+    try:
+        return passives.route_rl(layer, length_um, width_um)
+    except passives.PassiveError as e:
+        raise PostError(str(e)) from None
 
 
 # ------------------------------------------------------------------ the netlist
-def spiral_key(d: dict, params: dict) -> str:
-    """The one design spiral whose LVS parameters the extracted inductor carries (within the deck's 5 %)."""
-    hits = spiral_keys(d, params)
+@dataclass
+class Top:
+    """A top block's circuits (agrelle.blocks.circuits) and what the builder reads from them."""
+    name: str
+    circuits: dict
+
+    @property
+    def pins(self) -> tuple:
+        return tuple(self.circuits[self.name].pins)
+
+    @property
+    def substrate(self) -> str:
+        return self.circuits[self.name].substrate
+
+    def devices(self) -> list:
+        """(block, circuit.Block, circuit.Dev) of every device under the top, schematic order."""
+        return circuit.devices_flat(self.circuits, self.name)
+
+    def nets(self) -> dict:
+        """Device name -> nets in the top's net names, in its kind's terminal order."""
+        return circuit.flat_nets(self.circuits, self.name)
+
+    def model(self, dev_name: str) -> str | None:
+        for _, b, dv in self.devices():
+            if dv.name == dev_name:
+                return circuit.model_of(b, dv)
+        raise PostError(f"no schematic device {dev_name}")
+
+
+def top_of(name: str, records: dict) -> Top:
+    return Top(name, blocks.circuits(name, records))
+
+
+def spiral_keys(top: Top, params: dict) -> list:
+    """Every schematic spiral whose LVS parameters the extracted inductor carries (within the deck's 5 %)."""
+    return [dv.name for _, _, dv in top.devices()
+            if dv.kind == "spiral" and devices.extracted_matches("spiral", dv.size, params)]
+
+
+def spiral_key(top: Top, params: dict) -> str:
+    """The one schematic spiral whose LVS parameters the extracted inductor carries."""
+    hits = spiral_keys(top, params)
     if len(hits) != 1:
-        raise PostError(f"extracted inductor {params} matches design spirals {hits}")
+        raise PostError(f"extracted inductor {params} matches schematic spirals {hits}")
     return hits[0]
-
-
-def spiral_keys(d: dict, params: dict) -> list:
-    """Every design spiral whose LVS parameters the extracted inductor carries (within the deck's 5 %)."""
-    from .spiral import Spiral
-    hits = []
-    for key, g in d["spirals"].items():
-        lv = Spiral.from_dict(g).lvs_params_closed_form()
-        ok = all(abs(params[k] * 1e6 - lv[k]) <= 0.05 * lv[k] for k in ("w", "s", "d")) and \
-            int(round(params["nr_r"])) == int(lv["nr_r"])
-        if ok:
-            hits.append(key)
-    return hits
 
 
 def _node(n: str) -> str:
@@ -210,28 +215,31 @@ def norm_net(n: str) -> str:
     return tail if "/" in n and not tail.startswith("$") else n
 
 
-TERM_INDEX = {"npn": {"C": 0, "B": 1, "E": 2}, "rppd": {"P": 0, "M": 1}, "cmim": {"PLUS": 0, "MINUS": 1},
-              "spiral": {"A": 0, "B": 1}}
-KIND = {"npn": "npn13G2", "rppd": "rppd", "cmim": "cap_cmim", "spiral": "inductor"}
+def term_index(kind_key: str, term: str) -> int:
+    k = devices.kind(kind_key)
+    if term not in k.terminals[:k.compared]:
+        raise PostError(f"{kind_key} has no routed terminal {term!r} (its terminals: {k.terminals[:k.compared]})")
+    return k.terminals.index(term)
 
 
-def match_devices(d: dict, devs: list) -> dict:
+def match_devices(top: Top, devs: list) -> dict:
     """Schematic device name -> index into the extracted devices: same kind and the same nets in
     terminal order (LVS has matched the two netlists; identical devices on identical nets, such as
-    the three output npn13G2, are interchangeable and are assigned in order)."""
+    parallel output devices, are interchangeable and are assigned in order)."""
     taken, out = set(), {}
-    for b in cell.blocks(d):
-        for dv in b.devs:
-            nets = list(dv.nets[:2] if dv.kind in ("cmim", "rppd", "spiral") else dv.nets[:3])
-            hits = [i for i, x in enumerate(devs) if i not in taken and x.kind == KIND[dv.kind]
-                    and [norm_net(n) for n in x.nets[:len(nets)]] == nets]
-            if not hits and dv.kind in ("cmim", "rppd"):      # two-terminal devices may be extracted reversed
-                hits = [i for i, x in enumerate(devs) if i not in taken and x.kind == KIND[dv.kind]
-                        and [norm_net(n) for n in x.nets[:2]] == nets[::-1]]
-            if not hits:
-                raise PostError(f"schematic device {dv.name} ({dv.kind} on {nets}) has no extracted device")
-            taken.add(hits[0])
-            out[dv.name] = hits[0]
+    flat = top.nets()
+    for _, _, dv in top.devices():
+        k = devices.kind(dv.kind)
+        nets = list(flat[dv.name][:k.compared])
+        hits = [i for i, x in enumerate(devs) if i not in taken and x.kind == k.extracted
+                and [norm_net(n) for n in x.nets[:len(nets)]] == nets]
+        if not hits and k.two_terminal:      # two-terminal devices may be extracted reversed
+            hits = [i for i, x in enumerate(devs) if i not in taken and x.kind == k.extracted
+                    and [norm_net(n) for n in x.nets[:2]] == nets[::-1]]
+        if not hits:
+            raise PostError(f"schematic device {dv.name} ({dv.kind} on {nets}) has no extracted device")
+        taken.add(hits[0])
+        out[dv.name] = hits[0]
     if len(taken) != len(devs):
         extra = [devs[i].name for i in range(len(devs)) if i not in taken]
         raise PostError(f"extracted devices without a schematic device: {extra}")
@@ -258,10 +266,7 @@ def _segments(routes: list) -> list:
 
 
 def _same(a: XDev, b: XDev) -> bool:
-    if a.kind != b.kind:
-        return False
-    keys = {"npn13G2": ("Nx",), "rppd": ("w", "l", "b"), "cap_cmim": ("w", "l"), "inductor": ("w", "s", "d", "nr_r")}[a.kind]
-    return all(math.isclose(a.params.get(k, 0.0), b.params.get(k, 0.0), rel_tol=1e-6, abs_tol=1e-12) for k in keys)
+    return a.kind == b.kind and devices.same_size(a.kind, a.params, b.params)
 
 
 def map_kpex_nets(kpex_devs: list, lvs_devs: list) -> tuple[dict, list]:
@@ -277,7 +282,7 @@ def map_kpex_nets(kpex_devs: list, lvs_devs: list) -> tuple[dict, list]:
         pick = None
         for j in cands:
             ld = lvs_devs[j]
-            nt = 2 if kd.kind in ("cap_cmim", "rppd") else len(kd.nets)
+            nt = 2 if devices.extracted_kind(kd.kind).two_terminal else len(kd.nets)
             for ln in ([ld.nets[:nt]] + ([ld.nets[:2][::-1]] if nt == 2 else [])):
                 if all(netmap.get(a, b) == b for a, b in zip(kd.nets[:nt], ln)):
                     pick = (j, ln)
@@ -294,17 +299,15 @@ def map_kpex_nets(kpex_devs: list, lvs_devs: list) -> tuple[dict, list]:
     return netmap, missing
 
 
-def mim_c(w: float, l: float) -> float:
-    """cap_cmim model capacitance (kit model: 1.5 fF/um^2 area, 40 aF/um perimeter), w and l in metres."""
-    return 1.5e-3 * w * l + 40e-12 * 2 * (w + l)
-
-
-def build_netlist(d: dict, extracted: Path, caps: list, routes: list) -> tuple[str, dict]:
-    pins, devs = flatten(parse_extracted(extracted.read_text()), cell.TOP)
-    if sorted(pins) != sorted(cell.TOP_PINS):
-        raise PostError(f"extracted top pins {pins} are not {cell.TOP_PINS}")
-    sch = {dv.name: dv for b in cell.blocks(d) for dv in b.devs}
-    idx = match_devices(d, devs)
+def build_netlist(top: Top, extracted: Path, caps: list, routes: list) -> tuple[str, dict]:
+    """The post-layout DUT text of `top` from the kit LVS extraction, the pex capacitance (in LVS net
+    names) and the route records, and its statistics."""
+    pins, devs = flatten(parse_extracted(extracted.read_text()), top.name)
+    if sorted(pins) != sorted(top.pins):
+        raise PostError(f"extracted top pins {pins} are not {list(top.pins)}")
+    sch = {dv.name: dv for _, _, dv in top.devices()}
+    flat = top.nets()
+    idx = match_devices(top, devs)
     lines, stats = [], {"devices": 0, "routes": 0, "caps": 0, "c_total_fF": 0.0}
     k = [0]
 
@@ -327,7 +330,7 @@ def build_netlist(d: dict, extracted: Path, caps: list, routes: list) -> tuple[s
             raise PostError(f"route on net {net} that the extraction does not have")
         pin = [s_ for s_ in ss if s_["terminal"].startswith("PIN.")]
         if pin:
-            if net not in cell.TOP_PINS or any(s_["terminal"] != f"PIN.{net}" for s_ in pin):
+            if net not in top.pins or any(s_["terminal"] != f"PIN.{net}" for s_ in pin):
                 raise PostError(f"pin route on {net} names another pin")
             inner = f"{net}_int"
             rl(net, inner, sum(s_["R"] for s_ in pin), sum(s_["L"] for s_ in pin), f"pin {net} to its net")
@@ -360,9 +363,9 @@ def build_netlist(d: dict, extracted: Path, caps: list, routes: list) -> tuple[s
             if dname not in sch:
                 raise PostError(f"route names unknown device {dname}")
             dv = sch[dname]
-            ti = TERM_INDEX[dv.kind][tname]
-            if dv.nets[ti] != net:
-                raise PostError(f"route on {net} names {t}, which is on {dv.nets[ti]}")
+            ti = term_index(dv.kind, tname)
+            if flat[dname][ti] != net:
+                raise PostError(f"route on {net} names {t}, which is on {flat[dname][ti]}")
             base = attach.get(t, net_core[net])
             if t in singles:
                 node = f"{net}_t_{dname}_{tname}"
@@ -372,24 +375,16 @@ def build_netlist(d: dict, extracted: Path, caps: list, routes: list) -> tuple[s
             node_of[(idx[dname], ti)] = node
     # lines in the schematic's device order, named by schematic device: the text does not depend on
     # the order in which the extraction lists its devices (seen to change between runs)
-    order = [dv.name for b in cell.blocks(d) for dv in b.devs]
-    for name in order:
+    for name in [dv.name for _, _, dv in top.devices()]:
         i = idx[name]
         x = devs[i]
         nets = [_node(node_of.get((i, ti), net_core.get(norm_net(n), norm_net(n)))) for ti, n in enumerate(x.nets)]
         p = x.params
-        if x.kind == "npn13G2":
-            lines.append(f"XQ_{name} {' '.join(nets)} npn13G2 Nx={int(round(p['Nx']))}")
-        elif x.kind == "rppd":
-            lines.append(f"XR_{name} {' '.join(nets)} rppd w={p['w']:.6g} l={p['l']:.6g} b={int(round(p.get('b', 0)))} m=1")
-        elif x.kind == "cap_cmim":
-            lines.append(f"XC_{name} {' '.join(nets)} cap_cmim w={p['w']:.6g} l={p['l']:.6g} m=1")
-        elif x.kind == "inductor":
-            key = sch[name].params["key"]
-            if key not in spiral_keys(d, p):
-                raise PostError(f"extracted inductor {p} on {x.nets} is matched to {name} but its size is not "
-                                f"that of the design spiral {key} (within the deck's 5 %)")
-            lines.append(f"XL_{name} {' '.join(nets)} {cell.spiral_model_name(key)}")
+        k = devices.extracted_kind(x.kind)
+        if k.key == "spiral" and not devices.extracted_matches("spiral", sch[name].size, p):
+            raise PostError(f"extracted inductor {p} on {x.nets} is matched to {name} but its size is not "
+                            f"that of the schematic spiral {name} (within the deck's 5 %)")
+        lines.append(k.sim_extracted(name, nets, p, top.model(name)))
         stats["devices"] += 1
     from .signoff import pex
     netset = set(net_core)
@@ -400,17 +395,16 @@ def build_netlist(d: dict, extracted: Path, caps: list, routes: list) -> tuple[s
             if n != pex.SUBSTRATE and n not in netset:
                 raise PostError(f"pex net {n!r} is not a net of the LVS extraction (label it in the layout)")
         na = _node(net_core[a])
-        nb = _node(net_core["GND"]) if b == pex.SUBSTRATE else _node(net_core[b])
+        nb = _node(net_core[top.substrate]) if b == pex.SUBSTRATE else _node(net_core[b])
         if na == nb or c <= 0:
             continue
         lines.append(f"Cpex{j} {na} {nb} {c:.6g}")
         stats["caps"] += 1
         stats["c_total_fF"] += c * 1e15
-    from .analysis import spiral_models
     head = ["* post-layout DUT: devices and nets from the kit's LVS extraction, klayout-pex 2.5D CC capacitance,",
-            "* lumped R and L of routes (build/layout/routes.json) and our lumped spiral models; see agrelle/post.py",
-            spiral_models(d), f".subckt {cell.TOP} {' '.join(cell.TOP_PINS)}"]
-    return "\n".join(head + lines + [f".ends {cell.TOP}"]) + "\n", stats
+            "* lumped R and L of routes (routes.json of the layout) and our lumped spiral models; see agrelle/post.py",
+            circuit.spiral_models(top.circuits, top.name), f".subckt {top.name} {' '.join(top.pins)}"]
+    return "\n".join(head + lines + [f".ends {top.name}"]) + "\n", stats
 
 
 def reconcile_caps(caps: list, kpex_devs: list, lvs_devs: list) -> tuple[list, list]:
@@ -434,7 +428,7 @@ def reconcile_caps(caps: list, kpex_devs: list, lvs_devs: list) -> tuple[list, l
         if d.kind != "cap_cmim":
             raise PostError(f"klayout-pex did not extract {d.kind} {d.name} {d.params}")
         key = tuple(sorted(d.nets[:2]))
-        cm = mim_c(d.params["w"], d.params["l"])
+        cm = passives.cmim_c(d.params["w"] * 1e6, d.params["l"] * 1e6)
         got = table.get(key, 0.0)
         if got < cm * 0.97:
             raise PostError(f"kpex did not extract cap_cmim {d.name} on {key} and its table holds "
@@ -450,94 +444,109 @@ def reconcile_caps(caps: list, kpex_devs: list, lvs_devs: list) -> tuple[list, l
     return out, notes
 
 
-def synthetic_extraction(d: dict) -> str:
-    """The cell written in the form of the kit LVS extraction, flat under pa_ab: what a layout that
-    matches the schematic gives. Used to annotate the schematic with a layout's parasitics (the
-    back-annotation of the hand analysis) and by the tests."""
-    from .spiral import Spiral
-    lines = [f".SUBCKT {cell.TOP} {' '.join(cell.TOP_PINS)}"]
-    for b in cell.blocks(d):
-        for dv in b.devs:
-            n = " ".join(dv.nets)
-            p = dv.params
-            if dv.kind == "npn":
-                lines.append(f"Q${dv.name} {n} npn13G2 we=70n le=900n Nx={p['nx']} m=1")
-            elif dv.kind == "cmim":
-                lines.append(f"C${dv.name} {n} cap_cmim w={p['w']}u l={p['l']}u m=1")
-            elif dv.kind == "rppd":
-                lines.append(f"R${dv.name} {n} {cell.SUB} rppd w={p['w']}u l={p['l']}u ps=0u b={p.get('b', 0)} m=1")
-            else:
-                lv = Spiral.from_dict(d["spirals"][p["key"]]).lvs_params_closed_form()
-                lines.append(f"1${dv.name} {n} inductor w={lv['w']}u s={lv['s']}u d={lv['d']}u nr_r={lv['nr_r']}")
-    lines.append(f".ENDS {cell.TOP}")
+def synthetic_extraction(top: Top) -> str:
+    """The top written in the form of the kit LVS extraction, flat: what a layout that matches the
+    schematic gives. Used to annotate the schematic with a layout's parasitics (the back-annotation,
+    agrelle.backannotate) and by the tests."""
+    lines = [f".SUBCKT {top.name} {' '.join(top.pins)}"]
+    flat = top.nets()
+    for _, _, dv in top.devices():
+        lines.append(devices.kind(dv.kind).synthetic(dv.name, flat[dv.name], dv.size))
+    lines.append(f".ENDS {top.name}")
     return "\n".join(lines) + "\n"
 
 
-SNAPSHOT = Path(__file__).resolve().parent.parent / "blocks" / "pa_ab" / "parasitics.json"
+def paths(top: str, build: Path | None = None) -> dict:
+    """Where the layout, sign-off and pex steps of block `top` leave what this module reads."""
+    b = (build or BUILD) / top
+    return {"design_dir": b, "gds": b / "layout" / f"{top}.gds", "routes": b / "layout" / "routes.json",
+            "extracted": b / "signoff" / "lvs" / f"{top}_extracted.cir", "pex": b / "signoff" / "pex",
+            "post": b / "post" / "dut_post.spice", "report": b / "post" / "pex.txt"}
 
 
-def snapshot(out: Path = SNAPSHOT) -> Path:
-    """Write the layout's parasitics (routes and the reconciled pex table, in schematic net names)
-    for the back-annotation of the hand analysis: blocks/pa_ab/parasitics.json (a developer step,
-    `make backannotate`, committed so that CI's analysis is the same as the one that was laid out)."""
+def design_sha(top: str, build: Path | None = None) -> str:
+    """sha256 (12 hex) over the design files of every block under top (sorted by block)."""
     import hashlib
-    routes = json.loads((BUILD / "layout" / "routes.json").read_text())
-    table = next((BUILD / "signoff" / "pex").rglob(f"{cell.TOP}_k25d_pex_netlist.csv"), None)
-    if table is None:
-        raise PostError("no klayout-pex table in build/signoff/pex: run make pex first")
+    h = hashlib.sha256()
+    for n in sorted(blocks.under(top)):
+        h.update(n.encode() + b"\0" + blocks.design_path(n, build).read_bytes())
+    return h.hexdigest()[:12]
+
+
+def _extractions(top: Top, pp: dict, table: Path) -> tuple[list, list]:
+    kx = table.parent / f"{top.name}_extracted.cir"
+    if not kx.is_file():
+        raise PostError(f"klayout-pex's extracted netlist {kx} missing: its nets cannot be tied to LVS nets")
+    if not pp["extracted"].is_file():
+        raise PostError(f"{pp['extracted']} missing (run make lvs first)")
+    _, kdevs = flatten(parse_extracted(kx.read_text()), top.name)
+    _, ldevs = flatten(parse_extracted(pp["extracted"].read_text()), top.name)
+    return kdevs, ldevs
+
+
+def snapshot(top_name: str) -> Path:
+    """Write the layout's parasitics (routes and the reconciled pex table, in schematic net names)
+    for the back-annotation of the hand analysis: blocks/<top>/parasitics.json (a developer step,
+    `make backannotate`, committed so that CI's analysis is the same as the one that was laid out)."""
     from .signoff import pex
-    kx = table.parent / f"{cell.TOP}_extracted.cir"
-    extracted = BUILD / "signoff" / "lvs" / f"{cell.TOP}_extracted.cir"
-    _, kdevs = flatten(parse_extracted(kx.read_text()), cell.TOP)
-    _, ldevs = flatten(parse_extracted(extracted.read_text()), cell.TOP)
+    pp = paths(top_name)
+    top = top_of(top_name, blocks.load_designs(top_name))
+    routes = json.loads(pp["routes"].read_text())
+    table = next(pp["pex"].rglob(f"{top.name}_k25d_pex_netlist.csv"), None)
+    if table is None:
+        raise PostError(f"no klayout-pex table in {pp['pex']}: run make pex first")
+    kdevs, ldevs = _extractions(top, pp, table)
     caps, notes = reconcile_caps(pex.parse_caps(table), kdevs, ldevs)
     caps = [(norm_net(a), b if b == pex.SUBSTRATE else norm_net(b), c) for a, b, c in caps]
-    design = (BUILD / "analysis" / "design.json").read_bytes()
+    out = blocks.BLOCKS / top.name / "parasitics.json"
     out.write_text(json.dumps({
         "_about": "Parasitics of the drawn layout (routes.json and the klayout-pex table reconciled with the kit "
                   "LVS extraction) that the hand analysis folds into its load and match solve. Written by "
                   "`make backannotate` from the layout of the design named here.",
-        "design_sha256": hashlib.sha256(design).hexdigest()[:12],
+        "design_sha256": design_sha(top.name),
         "routes": routes, "caps": [[a, b, float(f"{c:.4g}")] for a, b, c in caps], "notes": notes},
         indent=1) + "\n")
     return out
 
 
-def build() -> Path:
-    d = json.loads((BUILD / "analysis" / "design.json").read_text())
-    gds = BUILD / "layout" / f"{cell.TOP}.gds"
-    extracted = BUILD / "signoff" / "lvs" / f"{cell.TOP}_extracted.cir"
-    routes_p = BUILD / "layout" / "routes.json"
-    for p in (gds, extracted, routes_p):
+def build(top_name: str) -> Path:
+    from .signoff import pex
+    pp = paths(top_name)
+    top = top_of(top_name, blocks.load_designs(top_name))
+    for p in (pp["gds"], pp["extracted"], pp["routes"]):
         if not p.is_file():
             raise PostError(f"{p} missing (run make layout and make lvs first)")
-    from .signoff import pex
-    table = pex.run(gds, cell.TOP, run_dir("signoff", "pex"))
-    kx = table.parent / f"{cell.TOP}_extracted.cir"
-    if not kx.is_file():
-        raise PostError(f"klayout-pex's extracted netlist {kx} missing: its nets cannot be tied to LVS nets")
-    _, kdevs = flatten(parse_extracted(kx.read_text()), cell.TOP)
-    _, ldevs = flatten(parse_extracted(extracted.read_text()), cell.TOP)
+    table = pex.run(pp["gds"], top.name, pp["pex"])
+    kdevs, ldevs = _extractions(top, pp, table)
     caps, notes = reconcile_caps(pex.parse_caps(table), kdevs, ldevs)
-    routes = json.loads(routes_p.read_text())
-    text, stats = build_netlist(d, extracted, caps, routes)
-    out = run_dir("netlist", "post")
-    (out / "dut_post.spice").write_text(text)
-    rep = (f"post-layout netlist: {stats['devices']} devices from the LVS extraction, {stats['routes']} route records "
-           f"(lumped R, L), {stats['caps']} pex capacitances totalling {stats['c_total_fF']:.1f} fF "
-           f"(substrate capacitance of GND itself left out: the substrate is GND)\n"
+    routes = json.loads(pp["routes"].read_text())
+    text, stats = build_netlist(top, pp["extracted"], caps, routes)
+    pp["post"].parent.mkdir(parents=True, exist_ok=True)
+    pp["post"].write_text(text)
+    rep = (f"post-layout netlist of {top.name}: {stats['devices']} devices from the LVS extraction, "
+           f"{stats['routes']} route records (lumped R, L), {stats['caps']} pex capacitances totalling "
+           f"{stats['c_total_fF']:.1f} fF (substrate capacitance of the substrate net itself left out)\n"
            + "".join(f"  {n}\n" for n in notes))
-    (run_dir("reports") / "pex.txt").write_text(rep)
+    pp["report"].write_text(rep)
     print(rep, end="")
-    return out / "dut_post.spice"
+    return pp["post"]
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="post-layout netlist (build) or parasitics snapshot")
+    ap.add_argument("step", choices=["build", "snapshot"])
+    ap.add_argument("--block", default=None, help="block(s), comma-separated; default: every block with the pex step")
+    a = ap.parse_args(argv)
+    try:
+        todo = blocks.select("pex", a.block)
+        for b in todo:
+            print(build(b) if a.step == "build" else snapshot(b))
+    except Exception as e:  # a step that cannot run fails with its reason (exit 2, never a pass)
+        print(f"PEX/POST CANNOT RUN: {type(e).__name__}: {e}", file=sys.stderr)
+        return 2
+    return 0
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] not in (["build"], ["snapshot"]):
-        print(__doc__)
-        sys.exit(2)
-    try:
-        build() if sys.argv[1] == "build" else print(snapshot())
-    except Exception as e:  # a step that cannot run fails with its reason
-        print(f"PEX/POST CANNOT RUN: {type(e).__name__}: {e}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(main())

@@ -1,10 +1,18 @@
-"""Write the xschem schematics of the cell from agrelle.cell and netlist them headless with xschem.
+"""xschem views of the blocks, written from their circuits (agrelle.circuit), and headless netlisting.
 
-Each block gets a .sym (its pins in subcircuit order) and a .sch (kit symbols for npn13G2,
-rppd and cap_cmim, our own blocks/lib/spiral.sym, nets joined by labels). The top pa_ab.sch
-places the four block symbols. xschem then writes the simulation netlist (symbol 'format')
-and the LVS netlist (symbol 'lvs_format', lvs_netlist mode), both hierarchical with the top
-as a subcircuit.
+Each block gets a symbol <block>.sym (its pins in subcircuit order, on the left edge, 20 units
+apart) and a schematic <block>.sch in its own folder (blocks/<block>/):
+  - a leaf's schematic places each device's symbol (the device table's: the kit's for npn13G2,
+    rppd, cap_cmim and MOS, agrelle/xschem/spiral.sym for our spiral) with its sizes and a net
+    label on every pin; it is rewritten from the design on every netlist run;
+  - a composite's schematic places its children's symbols and a net label at each symbol pin's
+    position. Like a drawn schematic it connects by position, so it is written only by the views
+    step (`python -m agrelle.flow views`) and committed; CI checks that every committed view is what
+    the writer gives now (`views --check`). A child whose pin order changes without the parent's
+    schematic being rewritten is then wired wrongly, which LVS catches (planted fault lvs_port_swap).
+xschem then writes the simulation netlist (symbol 'format') and the LVS netlist (symbol
+'lvs_format', lvs_netlist mode), hierarchical with the top as a subcircuit; fix_lvs() repairs the
+two kit symbol forms the kit's LVS deck cannot read.
 """
 from __future__ import annotations
 
@@ -15,14 +23,11 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import cell
+from . import circuit, devices
 from .paths import REPO, kit_root
 
-KIT_SYM = {"npn": "sg13g2_pr/npn13G2.sym", "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym",
-           "spiral": "lib/spiral.sym"}
-# pin offsets of each symbol (rotation 0), in the order of Dev.nets
-PINS = {"npn": [(20, -30), (-20, 0), (20, 30), (20, 0)], "rppd": [(0, -30), (0, 30)],
-        "cmim": [(0, -30), (0, 30)], "spiral": [(0, -30), (0, 30), (20, 0)]}
+BLOCKS = REPO / "blocks"
+OWN_SYMBOLS = REPO / "agrelle" / "xschem"
 HEAD = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 
@@ -30,14 +35,20 @@ class SchematicError(RuntimeError):
     pass
 
 
-def _sym(b_name: str, pins: tuple) -> str:
+def pin_y(pins: tuple, i: int) -> int:
+    """y of pin i on a block symbol (x = -40): pins top to bottom, 20 apart."""
+    h = 20 * len(pins) + 20
+    return -h // 2 + 20 * (i + 1)
+
+
+def sym_text(pins: tuple) -> str:
     h = 20 * len(pins) + 20
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
              f"L 4 -40 -{h // 2} 40 -{h // 2} {{}}", f"L 4 -40 {h // 2} 40 {h // 2} {{}}",
              f"L 4 -40 -{h // 2} -40 {h // 2} {{}}", f"L 4 40 -{h // 2} 40 {h // 2} {{}}"]
     for i, p in enumerate(pins):
-        y = -h // 2 + 20 * (i + 1)
+        y = pin_y(pins, i)
         lines.append(f"B 5 -42.5 {y - 2.5} -37.5 {y + 2.5} {{name={p} dir=inout}}")
         lines.append(f"L 4 -40 {y} -30 {y} {{}}")
         lines.append(f"T {{{p}}} -27 {y - 5} 0 0 0.15 0.15 {{}}")
@@ -46,81 +57,82 @@ def _sym(b_name: str, pins: tuple) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _attrs(dv: cell.Dev, d: dict) -> str:
-    p = dv.params
-    if dv.kind == "npn":
-        return f"name={dv.name} model=npn13G2 spiceprefix=X Nx={p['nx']}"
-    if dv.kind == "cmim":
-        return f"name={dv.name} model=cap_cmim spiceprefix=X w={cell.um(p['w'])} l={cell.um(p['l'])} m=1"
-    if dv.kind == "rppd":
-        return (f"name={dv.name} model=rppd spiceprefix=X body={cell.SUB} b={p.get('b', 0)} m=1 "
-                f"w={cell.um(p['w'])} l={cell.um(p['l'])}")
-    if dv.kind == "spiral":
-        from .spiral import Spiral
-        sp = Spiral.from_dict(d["spirals"][p["key"]])
-        lv = sp.lvs_params_closed_form()
-        f = lambda v: f"{v:g}u"  # noqa: E731  (same form as Spiral.lvs_line)
-        return (f"name={dv.name} spiceprefix=X model={cell.spiral_model_name(p['key'])} "
-                f"w={f(lv['w'])} s={f(lv['s'])} d={f(lv['d'])} nr_r={int(lv['nr_r'])}")
-    raise ValueError(dv.kind)
-
-
-def _block_sch(b: cell.Block, d: dict) -> str:
+def leaf_sch(b: circuit.Block) -> str:
     out = [HEAD.rstrip("\n")]
     k = 0
     for i, p in enumerate(b.pins):
         out.append(f"C {{iopin.sym}} -200 {i * 40} 0 0 {{name=p{k} lab={p}}}")
         k += 1
     for j, dv in enumerate(b.devs):
+        kd = devices.kind(dv.kind)
         x, y = 200 * j, 0
-        out.append(f"C {{{KIT_SYM[dv.kind]}}} {x} {y} 0 0 {{{_attrs(dv, d)}}}")
-        for (dx, dy), net in zip(PINS[dv.kind], dv.nets):
+        attrs = kd.attrs(dv.name, dv.size, circuit.model_of(b, dv), b.substrate)
+        out.append(f"C {{{kd.symbol}}} {x} {y} 0 0 {{{attrs}}}")
+        nets = b.nets_of(dv)
+        # a kind whose body is an attribute (rppd: body=...) has fewer symbol pins than terminals
+        for (dx, dy), net in zip(kd.pin_xy, nets[:len(kd.pin_xy)]):
             out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{k} lab={net}}}")
             k += 1
     return "\n".join(out) + "\n"
 
 
-def _top_sch() -> str:
+def composite_sch(b: circuit.Block, children: dict) -> str:
     out = [HEAD.rstrip("\n")]
     k = 0
-    for i, p in enumerate(cell.TOP_PINS):
+    for i, p in enumerate(b.pins):
         out.append(f"C {{iopin.sym}} -300 {i * 40} 0 0 {{name=p{k} lab={p}}}")
         k += 1
-    blocks = {b.name: b for b in cell.blocks(_dummy_design())}
-    for j, inst in enumerate(cell.top_insts()):
+    for j, inst in enumerate(b.insts):
         x = 300 * j
-        out.append(f"C {{pa_ab/{inst.block}.sym}} {x} 0 0 0 {{name={inst.name}}}")
-        pins = blocks[inst.block].pins
-        h = 20 * len(pins) + 20
-        for i, net in enumerate(inst.nets):
-            out.append(f"C {{lab_pin.sym}} {x - 40} {-h // 2 + 20 * (i + 1)} 0 0 {{name=l{k} lab={net}}}")
+        child = children[inst.block]
+        out.append(f"C {{{inst.block}/{inst.block}.sym}} {x} 0 0 0 {{name={inst.name}}}")
+        circuit.inst_line(inst, child)           # every child pin connected, no unknown pin
+        for i, p in enumerate(child.pins):
+            out.append(f"C {{lab_pin.sym}} {x - 40} {pin_y(child.pins, i)} 0 0 {{name=l{k} lab={inst.nets[p]}}}")
             k += 1
     return "\n".join(out) + "\n"
 
 
-def _dummy_design() -> dict:
-    """Pin lists do not depend on values; a minimal design for reading block pins."""
-    z = {"w": 1, "l": 1}
-    return {"core": {"n_dev": 1, "nx": 1}, "ref": {"nx": 1},
-            "caps": {k: z for k in ("cdc", "cim1", "cim2", "cb", "cref", "cs", "cdec")},
-            "res": {"rb": {"w": 1, "l": 1}, "rbb": {"w": 1, "l": 1}}}
-
-
-def write(d: dict, out: Path = REPO / "blocks" / "pa_ab") -> list[Path]:
-    """Write block symbols and schematics into `out` (blocks/pa_ab/ by default)."""
-    out.mkdir(parents=True, exist_ok=True)
+def write(circuits: dict, top: str, root: Path = BLOCKS, composites: bool = False) -> list[Path]:
+    """Write the symbol of every block under top and the schematic of every leaf (and, with
+    composites=True, of every composite: the views step) into root/<block>/."""
     files = []
-    for b in cell.blocks(d):
-        (out / f"{b.name}.sym").write_text(_sym(b.name, b.pins))
-        (out / f"{b.name}.sch").write_text(_block_sch(b, d))
-        files += [out / f"{b.name}.sym", out / f"{b.name}.sch"]
-    (out / f"{cell.TOP}.sch").write_text(_top_sch())
-    files.append(out / f"{cell.TOP}.sch")
+    for n in circuit.order(circuits, top):
+        b = circuits[n]
+        d = root / n
+        d.mkdir(parents=True, exist_ok=True)
+        (d / f"{n}.sym").write_text(sym_text(b.pins))
+        files.append(d / f"{n}.sym")
+        if not b.insts:
+            (d / f"{n}.sch").write_text(leaf_sch(b))
+            files.append(d / f"{n}.sch")
+        elif composites:
+            (d / f"{n}.sch").write_text(composite_sch(b, circuits))
+            files.append(d / f"{n}.sch")
     return files
 
 
-def netlist(sch: Path, run: Path, lvs: bool) -> Path:
-    """Netlist `sch` headless with the kit's xschemrc; returns the netlist path. Raises on any failure."""
+def check_views(circuits: dict, top: str, root: Path = BLOCKS) -> list[str]:
+    """Every view the writer gives now against the committed file under root: the differences."""
+    tmp = Path(tempfile.mkdtemp(prefix="views_"))
+    try:
+        out = []
+        for f in write(circuits, top, tmp, composites=True):
+            rel = f.relative_to(tmp)
+            have = root / rel
+            if not have.is_file():
+                out.append(f"{rel}: not committed")
+            elif have.read_text() != f.read_text():
+                out.append(f"{rel}: differs from what the writer gives now (run: python -m agrelle.flow views)")
+        return out
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
+def netlist(sch: Path, run: Path, lvs: bool, libs: tuple = ()) -> Path:
+    """Netlist `sch` headless with the kit's xschemrc; returns the netlist path. The library path gets
+    the schematic's block folder root (for child symbols), our own symbols and `libs`. Raises on any
+    failure."""
     exe = shutil.which("xschem")
     if exe is None:
         raise SchematicError("xschem is not on PATH")
@@ -131,7 +143,8 @@ def netlist(sch: Path, run: Path, lvs: bool) -> Path:
     home = Path(tempfile.mkdtemp(prefix="xschem_home_", dir=run))
     (home / ".xschem").mkdir()
     env = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2")
-    tcl = (f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{sch.parent.parent}; set top_is_subckt 1; "
+    paths = [str(sch.parent.parent), str(OWN_SYMBOLS)] + [str(x) for x in libs]
+    tcl = (f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{':'.join(paths)}; set top_is_subckt 1; "
            + ("set lvs_netlist 1; " if lvs else "set lvs_netlist 0; "))
     name = sch.stem + (".lvs.spice" if lvs else ".spice")
     target = run / name
@@ -147,8 +160,8 @@ def netlist(sch: Path, run: Path, lvs: bool) -> Path:
     for bad in ("symbol not found", "unconnected", "not found"):
         if bad in log.lower():
             raise SchematicError(f"xschem reported '{bad}' on {sch}: {log[-800:]}")
-    if ".subckt pa_ab" not in text.lower():
-        raise SchematicError(f"netlist {target} has no .subckt pa_ab (cut off?)")
+    if f".subckt {sch.stem.lower()}" not in text.lower():
+        raise SchematicError(f"netlist {target} has no .subckt {sch.stem} (cut off?)")
     if lvs:
         target.write_text(fix_lvs(text))
     return target

@@ -73,14 +73,17 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+from .passives import LAYER_RS_T, R_TOPVIA2, bar_L, skin_factor
+
 # ---------------------------------------------------------------------------
 # Kit figures. Source: SG13G2 Process Specification (IHP open PDK), section given.
 # ---------------------------------------------------------------------------
-RS_TM2 = 11e-3        # ohm/sq, RSTM2 target (7.5 .. 14.5 mohm), section 2.13
-RS_TM1 = 18e-3        # ohm/sq, RSTM1 target (15 .. 21 mohm), section 2.13
-T_TM2 = 3.0e-6        # m, TTM2, section 2.16
-T_TM1 = 2.0e-6        # m, TTM1, section 2.16
-R_TV2 = 1.1           # ohm per TopVia2, RTV2 target (0.5 .. 2.2), section 2.14
+# Sheet resistances (RSTM2 target 11 mohm/sq, 7.5 .. 14.5; RSTM1 18, 15 .. 21; section 2.13),
+# thicknesses (TTM2 3.0 um, TTM1 2.0 um; section 2.16) and TopVia2 (RTV2 1.1 ohm; section 2.14):
+# the one copy in agrelle.passives.
+RS_TM2, T_TM2 = LAYER_RS_T["TopMetal2"]
+RS_TM1, T_TM1 = LAYER_RS_T["TopMetal1"]
+R_TV2 = R_TOPVIA2
 CA_TM2_TM1 = 13e-6    # F/m^2 (= 13 aF/um^2), CATOPMET2 target, section 2.17
 RHO_SUB = 0.50        # ohm m (= 50 ohm cm), RSBLK target (37.5 .. 62.5), section 2.13
 EPS_R_OX = 4.1        # relative permittivity of the inter-metal oxide, section 1.1 figure
@@ -177,11 +180,6 @@ def L_monomial(n: float, d_out: float, d_in: float, w: float, s: float,
     return b * d_out ** a1 * w ** a2 * d_avg ** a3 * n ** a4 * s ** a5 * 1e-9
 
 
-def _self_partial(l_um: float, w_um: float, t_um: float) -> float:
-    """Greenhouse (IEEE Trans. PHP 1974) self partial inductance of a straight bar:
-    L = mu0 l / (2 pi) * (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l))."""
-    l, wt = l_um * 1e-6, (w_um + t_um) * 1e-6
-    return MU0 * l / (2 * math.pi) * (math.log(2 * l / wt) + 0.50049 + wt / (3 * l))
 
 
 def _gmd(d_um: float, w_um: float) -> float:
@@ -224,7 +222,7 @@ def L_greenhouse(filaments, t_um: float = T_TM2 * 1e6) -> float:
             bars.append(("v", x1, y1, y2, w))
     total = 0.0
     for i, (ori, c, p1, p2, w) in enumerate(bars):
-        total += _self_partial(abs(p2 - p1), w, t_um)
+        total += bar_L(abs(p2 - p1), w, t_um)
         for ori2, c2, q1, q2, w2 in bars[i + 1:]:
             if ori2 != ori:
                 continue
@@ -243,22 +241,6 @@ def L_greenhouse(filaments, t_um: float = T_TM2 * 1e6) -> float:
 # ---------------------------------------------------------------------------
 # Resistance with skin effect
 # ---------------------------------------------------------------------------
-def skin_depth(rho: float, f: float) -> float:
-    """delta = sqrt(rho / (pi f mu0)), m."""
-    return math.sqrt(rho / (math.pi * f * MU0))
-
-
-def skin_factor(rs: float, t: float, f: float) -> float:
-    """R_ac / R_dc = t / (delta (1 - exp(-t/delta))), rho = rs * t.
-
-    The expression of Yue & Wong (IEEE JSSC 1998, "On-chip spiral inductors with
-    patterned ground shields for Si-based RF ICs"): current in one skin depth from
-    one face.  It is pessimistic where current uses both faces; proximity and
-    current crowding between turns are not modelled."""
-    if f <= 0:
-        return 1.0
-    delta = skin_depth(rs * t, f)
-    return t / (delta * (1 - math.exp(-t / delta)))
 
 
 # ---------------------------------------------------------------------------
@@ -354,6 +336,15 @@ class Spiral:
             raise SpiralError(f"spiral geometry has unknown keys {extra}: {d}")
         return cls(d["turns"], d["width"], d["spacing"], d["inner"],
                    metal=d.get("metal", "TopMetal2"), **kw)
+
+    @classmethod
+    def from_coil(cls, c, **kw) -> "Spiral":
+        """From a typed design field (agrelle.design.Coil)."""
+        return cls(c.turns, c.width, c.spacing, c.inner, **kw)
+
+    def to_coil(self):
+        from .design import Coil
+        return Coil(self.turns, self.width, self.spacing, self.inner)
 
     def to_dict(self) -> dict:
         return {"turns": self.turns, "width": self.width, "spacing": self.spacing,
@@ -611,7 +602,7 @@ class Spiral:
         """Self partial inductance of the two straight lead runs below the coil
         (from y = 0 to the lead ends, um) -- their mutuals are neglected."""
         ll = (-self._y_end) / 1000
-        return 2 * _self_partial(ll, self.width, T_TM2 * 1e6)
+        return 2 * bar_L(ll, self.width, T_TM2 * 1e6)
 
     def L(self, formula: str = DEFAULT_FORMULA) -> float:
         """Model inductance (H) of the drawn metal from lead end to lead end.
@@ -792,6 +783,17 @@ class Spiral:
                               f"turns {cand_turns}, inner {lo}..{inner_max} um reaches "
                               f"{L_target * 1e12:.1f} pH")
         return best[1]
+
+    def z_series(self, f: float = F0) -> complex:
+        """Series impedance R_ac(f) + j omega L (its substrate caps are handled in simulation)."""
+        return complex(self.R_ac(f), 2 * math.pi * f * self.L())
+
+    def describe(self, f: float = F0) -> str:
+        """One line: geometry, model L and R at f, Q, L by the second formula."""
+        return (f"{self.turns} turns, w {self.width} um, s {self.spacing} um, inner {self.inner} um "
+                f"(outer {self.outer:.1f} um): L = {self.L() * 1e12:.1f} pH (partial-inductance sum), "
+                f"{self.L('current_sheet') * 1e12:.1f} pH (Mohan current sheet + leads); "
+                f"R({f / 1e9:g} GHz) = {self.R_ac(f):.3f} ohm, R(DC) = {self.R_dc():.3f} ohm, Q = {self.Q(f):.1f}")
 
     def summary(self, f: float = F0) -> dict:
         e = self.elements(f)

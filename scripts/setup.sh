@@ -12,9 +12,9 @@ done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech" ] || { echo "setup: the ihp-sg13g2 kit is not under PDK_ROOT" >&2; exit 1; }
 py=$(command -v python3.11 || true)
 [ -n "$py" ] || { echo "setup: python3.11 not found" >&2; exit 1; }
-if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c 'import numpy, scipy, skrf, klayout.db, pytest' 2>/dev/null; then
+if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c 'import numpy, scipy, skrf, klayout.db, pytest, spicelib' 2>/dev/null; then
   "$py" -m venv .venv
   .venv/bin/pip install -q -r requirements.txt
 fi
-.venv/bin/python -c 'import numpy, scipy, skrf, klayout.db, pytest; print("venv ok: numpy", numpy.__version__, "scipy", scipy.__version__, "scikit-rf", skrf.__version__)'
+.venv/bin/python -c 'import numpy, scipy, skrf, klayout.db, pytest, spicelib; from importlib.metadata import version; print("venv ok: numpy", numpy.__version__, "scipy", scipy.__version__, "scikit-rf", skrf.__version__, "spicelib", version("spicelib"))'
 bash scripts/setup_kpex.sh "$here/.venv-kpex"

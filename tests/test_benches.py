@@ -1,28 +1,34 @@
-"""Bench tests on the bench test DUT tests/cases/benches/ce_dut.cir, typ corner only.
+"""Bench tests on the bench test DUTs in tests/cases/benches/, typ corner only.
 
-What runs: one `.sp` + one `.ac` run (S-parameter bench), one power sweep at 28 GHz
-(about 24 transient points, 3 at a time), two single transient points, and small
-kit-free decks for the error paths. What does not: the slow and fast corners (the
-corner table and the temperature read-back are unit-tested in test_rf.py).
+What runs: the S-parameter bench (one `.sp` + one `.ac` run) on ce_dut.cir, on ce_dut_pins.cir (the
+same circuit with other pin names in another order) and on two copies of it with two ports swapped
+in the subcircuit line; one power sweep at 28 GHz on ce_dut.cir (about 24 transient points, 3 at a
+time); single transient points on each pin-order variant; one deck with a typed (wrong) pin order;
+and error paths. What does not: the slow and fast corners (the corner table and the temperature
+read-back are unit-tested in test_rf.py). The runner and the raw reader on their own are tested in
+test_ngspice_run.py and test_ngspice_raw.py.
 """
 from __future__ import annotations
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 import skrf
 
-from agrelle import ngspice, rf
-from agrelle.benches import BenchError, Dut, power, read_wrdata, sparam
+from agrelle import circuit, corners, ngspice, rf
+from agrelle.benches import BenchError, Dut, power, read_results, sparam
 from agrelle.paths import KitError, run_dir
 
 CASES = Path(__file__).parent / "cases" / "benches"
-DUT = Dut(CASES / "ce_dut.cir", "ce_dut")
+PINS = {"rf_in": "RFIN", "rf_out": "RFOUT", "vcc": "VCC", "ibias": "IBIAS", "gnd": "GND"}
+DUT = Dut(CASES / "ce_dut.cir", "ce_dut", PINS)
 VCC, IBIAS = 1.5, 0.5e-3
+# ce_dut_pins.cir: subcircuit line `.subckt ce_pins VSS IREF OUT IN VDD`
+PIN_FILE = CASES / "ce_dut_pins.cir"
+PIN_MAP = {"rf_in": "IN", "rf_out": "OUT", "vcc": "VDD", "ibias": "IREF", "gnd": "VSS"}
+ROLE_NODE = {"IN": "in", "OUT": "out", "VDD": "vcc", "IREF": "ib", "VSS": "0"}   # pin -> bench node
+SWAPS = [("IN", "OUT"), ("IREF", "VDD")]
 
 
 # The benches need PDK=ihp-sg13g2 (the shell default may name another kit); PDK_ROOT
@@ -115,8 +121,9 @@ def test_power_sweep_point_limit_fails():
 
 
 def test_power_bench_wrong_collector_node_fails():
-    # ngspice prints "Error: no such vector" and exits 0: the runner must raise
-    with pytest.raises(ngspice.SimError, match="no such vector"):
+    # ngspice prints "vector x1.nosuchnode is not available", "Error during 'write'" and "Error: no
+    # such vector" (linearize) and exits 0: the runner must raise
+    with pytest.raises(ngspice.SimError, match="not available.*no such vector"):
         power.run_point(DUT, "typ", vcc=VCC, ibias=IBIAS, pin_dbm=-20, index=0,
                         col_node="nosuchnode", tag="test_power_badnode")
 
@@ -169,66 +176,145 @@ def test_analyse_point_catches_factor_two(vec, scale):
         power.analyse_point(t_raw, raw, t_lin, lin, **kw)
 
 
-# ---------------------------------------------------------------- runner and reader errors
+# ---------------------------------------------------------------- raw files of the benches
 
-def _plain_deck(out: str) -> str:
-    return ("* kit-free deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n"
-            f"wrdata {out} v(a)\n.endc\n.end\n")
-
-
-def test_log_error_with_exit_zero_raises():
-    rd = run_dir("tests", "log_error")
-    deck = "* missing vector\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nwrdata x.txt v(nonexist)\n.endc\n.end\n"
-    # first show that ngspice itself exits 0 on this deck while printing an error
-    ngspice.prepare(rd)
-    (rd / "raw_check.cir").write_text(deck)
-    p = subprocess.run([shutil.which("ngspice"), "-b", "raw_check.cir"], cwd=rd,
-                       capture_output=True, text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
-    assert p.returncode == 0 and "Error" in p.stdout + p.stderr
-    with pytest.raises(ngspice.SimError, match="no such vector"):
-        ngspice.run(deck, rd, "deck")
-
-
-def test_missing_output_raises():
-    rd = run_dir("tests", "missing_output")
-    ngspice.run(_plain_deck("x.txt"), rd, "ok", outputs=("x.txt",))   # the deck itself is fine
-    with pytest.raises(ngspice.SimError, match="did not write"):
-        ngspice.run(_plain_deck("x.txt"), rd, "missing", outputs=("y.txt",))
+def test_bench_raw_files_damaged_or_short_fail(sp, sweep, tmp_path):
+    """read_results turns every refusal of read_raw into BenchError, on the benches' own files."""
+    blob = (sp["run_dirs"][0] / "sp_data.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(blob[:-16])
+    with pytest.raises(BenchError, match="truncated"):
+        read_results(tmp_path / "cut.raw", sparam.S_NAMES, plots=1)
+    with pytest.raises(BenchError, match="no vector S_3_1"):
+        read_results(sp["run_dirs"][0] / "sp_data.raw", sparam.S_NAMES + ["S_3_1"], plots=1)
+    tran = sweep["table"][0]["run_dir"] / "tran_data.raw"
+    with pytest.raises(BenchError, match="2 plots"):
+        read_results(tran, power.RAW_VECS, plots=1)
+    native, uniform = read_results(tran, power.RAW_VECS + ["v(x1.col)"], plots=2)
+    assert (native.name, uniform.name) == ("Transient Analysis", "Transient Analysis (linearized)")
+    assert not native.is_complex and not uniform.is_complex
+    assert uniform.npoints == (15 + 5) * 64 + 1 and native.npoints > uniform.npoints
+    np.testing.assert_allclose(np.diff(uniform.scale), 1 / 28e9 / 64, rtol=1e-6)
 
 
-def test_floating_node_warning_raises():
-    # ngspice 45 prints "Warning: singular matrix:  check node c" and exits 0
-    rd = run_dir("tests", "floating_node")
-    deck = "* floating node\nR1 a b 1k\nC1 b c 1p\nV1 a 0 1\n.control\nop\nwrdata x.txt v(a)\n.endc\n.end\n"
-    with pytest.raises(ngspice.SimError, match="singular matrix"):
-        ngspice.run(deck, rd, "deck", outputs=("x.txt",))
+# ---------------------------------------------------------------- pin order from the subcircuit line
+
+def swapped_copy(folder: Path, a: str, b: str, extra: str = "") -> Path:
+    """A copy of ce_dut_pins.cir with pins a and b swapped on its .subckt line (and `extra` pins
+    appended); every other line is the same (checked)."""
+    lines = PIN_FILE.read_text().splitlines()
+    k = [i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt")]
+    assert len(k) == 1
+    t = lines[k[0]].split()
+    i, j = t.index(a), t.index(b)
+    t[i], t[j] = t[j], t[i]
+    new = lines[:k[0]] + [" ".join(t + extra.split())] + lines[k[0] + 1:]
+    assert sum(x != y for x, y in zip(lines, new)) == 1 and len(new) == len(lines)
+    p = folder / f"ce_dut_pins_{a}_{b}{'_' + extra if extra else ''}.cir"
+    p.write_text("\n".join(new) + "\n")
+    return p
 
 
-def test_read_wrdata_rejects_nan_and_wrong_header(tmp_path):
-    p = tmp_path / "a.txt"
-    p.write_text(" frequency S_1_1 S_1_1\n 1e9 0.5 nan\n")
-    with pytest.raises(BenchError, match="NaN"):
-        read_wrdata(p, ["S_1_1"], complex_=True)
-    p.write_text(" frequency S_1_1 S_1_1\n 1e9 0.5 0.1\n")
-    with pytest.raises(BenchError, match="header"):
-        read_wrdata(p, ["S_2_1"], complex_=True)
-    p.write_text(" frequency S_1_1 S_1_1\n 1e9 0.5\n")
-    with pytest.raises(BenchError):
-        read_wrdata(p, ["S_1_1"], complex_=True)
-    with pytest.raises(BenchError, match="missing"):
-        read_wrdata(tmp_path / "none.txt", ["S_1_1"])
+@pytest.fixture(scope="module")
+def pin_duts():
+    """The pin-order DUT and its swapped copies (in a run folder of the build)."""
+    folder = run_dir("tests", "pin_order")
+    out = {"as written": Dut(PIN_FILE, "ce_pins", PIN_MAP)}
+    for a, b in SWAPS:
+        out[f"{a}<->{b}"] = Dut(swapped_copy(folder, a, b), "ce_pins", PIN_MAP)
+    return out
 
 
-def test_singular_matrix_rule():
-    """Singular-matrix warnings are errors except inside completed gmin stepping naming only nodes
-    internal to kit device models."""
-    ok = ("Note: Starting dynamic gmin stepping\n"
-          "Warning: singular matrix:  check nodes q.x1.xq10.qnpn13g2#emitter and x1.xr6.dt\n"
-          "Note: Dynamic gmin stepping completed\n")
-    assert ngspice.log_errors(ok) == []
-    assert ngspice.log_errors(ok.replace("x1.xr6.dt", "x1.min"))            # a net of ours
-    assert ngspice.log_errors(ok.replace("Note: Dynamic gmin stepping completed\n", ""))   # never completed
-    assert ngspice.log_errors("Warning: singular matrix:  check node x1.xr6.dt\n")        # no stepping after it
-    before = ("Warning: singular matrix:  check nodes q.x1.xq4.qnpn13g2#emitter and q.x1.xq4.qnpn13g2#collCI\n"
-              "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    assert ngspice.log_errors(before) == []
+def _decks(dut: Dut) -> dict:
+    c = corners.get("typ")
+    return {"sp": sparam.sp_deck(dut, c, VCC, IBIAS, sparam.freq_grid()),
+            "ac": sparam.ac_deck(dut, c, VCC, IBIAS, 28e9),
+            "tran": power.point_deck(dut, c, VCC, IBIAS, -10.0, 28e9, 15, 5, 64, "col", 50.0, 50.0)}
+
+
+def _x1(deck: str) -> list[str]:
+    (line,) = [ln for ln in deck.splitlines() if ln.startswith("X1 ")]
+    return line.split()
+
+
+def test_decks_follow_the_subcircuit_line(pin_duts):
+    ref = _decks(pin_duts["as written"])
+    for name, dut in pin_duts.items():
+        pins = circuit.subckt_pins(dut.include.read_text(), "ce_pins")
+        for kind, deck in _decks(dut).items():
+            x1 = _x1(deck)
+            assert x1[-1] == "ce_pins" and len(x1) == len(pins) + 2
+            # the node on each position of X1 is the bench node of the pin on that position of the
+            # .subckt line: the same node reaches the same pin (so the same internal net) in every copy
+            assert dict(zip(pins, x1[1:-1])) == ROLE_NODE, (name, kind)
+            if name != "as written":
+                assert x1 != _x1(ref[kind]), (name, kind)      # the line did change with the swap
+                other = [ln for ln in deck.splitlines() if not ln.startswith(("X1 ", ".include"))]
+                assert other == [ln for ln in ref[kind].splitlines()
+                                 if not ln.startswith(("X1 ", ".include"))]
+    assert _x1(ref["sp"])[1:-1] == ["0", "ib", "out", "in", "vcc"]
+
+
+@pytest.fixture(scope="module")
+def pin_results(pin_duts):
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("PDK", "ihp-sg13g2")
+        res = {}
+        for k, (name, dut) in enumerate(pin_duts.items()):
+            s = sparam.run_sparam(dut, "typ", vcc=VCC, ibias=IBIAS, tag=f"test_pins_{k}")
+            pts = [power.run_point(dut, "typ", vcc=VCC, ibias=IBIAS, pin_dbm=p, index=i,
+                                   tag=f"test_pins_{k}") for i, p in enumerate((-20.0, 0.0))]
+            res[name] = (s, pts)
+        yield res
+
+
+def test_swapped_copies_simulate_the_same(pin_results, sp):
+    s0, p0 = pin_results["as written"]
+    # the pin-order DUT is ce_dut with other pin names in another order: the same figures
+    np.testing.assert_allclose(s0["s"], sp["s"], rtol=0, atol=1e-9)
+    for name, (s, pts) in pin_results.items():
+        np.testing.assert_allclose(s["s"], s0["s"], rtol=0, atol=1e-9, err_msg=name)
+        assert s["s21_db_f0"] == pytest.approx(s0["s21_db_f0"], abs=1e-6)
+        for a, b in zip(pts, p0):
+            for key in ("gain_db", "pout_dbm", "pdc_w", "pae_pct", "vce_peak_v"):
+                assert a[key] == pytest.approx(b[key], rel=1e-6, abs=1e-9), (name, a["pin_dbm"], key)
+    assert p0[1]["gain_db"] < p0[0]["gain_db"] - 0.05     # the 0 dBm point is a large-signal point
+
+
+def test_typed_pin_order_would_be_caught(pin_duts, pin_results):
+    """The swap is not a no-op: the deck of the file as written (its X1 line typed for that order) run
+    on the copy with IN and OUT swapped drives the amplifier backwards, S21 far from the right one."""
+    good = pin_results["as written"][0]
+    deck = _decks(pin_duts["as written"])["sp"].replace(
+        str(pin_duts["as written"].include), str(pin_duts["IN<->OUT"].include))
+    assert str(pin_duts["IN<->OUT"].include) in deck
+    rd = run_dir("tests", "pin_order_typed")
+    ngspice.run(deck, rd, "sp", outputs=("sp_data.raw",))
+    (pl,) = ngspice.read_raw(rd / "sp_data.raw", names=sparam.S_NAMES, plots=1)
+    i0 = sparam.grid_index(pl.scale, 28e9)
+    s21_typed = float(rf.db20(pl.vec("S_2_1")[i0]))
+    assert abs(s21_typed - good["s21_db_f0"]) > 10.0
+    assert s21_typed == pytest.approx(good["s12_db_f0"], abs=1e-6)   # it is the reverse gain
+
+
+def test_subckt_pin_missing_from_the_map_fails_naming_it(tmp_path):
+    extra = swapped_copy(tmp_path, "IN", "IN", extra="SUBX")
+    with pytest.raises(BenchError, match="SUBX"):
+        Dut(extra, "ce_pins", PIN_MAP)
+
+
+def test_map_pin_missing_from_the_subckt_fails_naming_it():
+    with pytest.raises(BenchError, match="VCCX"):
+        Dut(PIN_FILE, "ce_pins", {**PIN_MAP, "vcc": "VCCX"})
+    with pytest.raises(BenchError, match="pins it lacks: \\['VCCX'\\]"):
+        Dut(PIN_FILE, "ce_pins", {**PIN_MAP, "vcc": "VCCX"})
+
+
+def test_bad_pin_maps_fail():
+    with pytest.raises(BenchError, match="roles without a pin \\['gnd'\\]"):
+        Dut(PIN_FILE, "ce_pins", {k: v for k, v in PIN_MAP.items() if k != "gnd"})
+    with pytest.raises(BenchError, match="unknown roles \\['sub'\\]"):
+        Dut(PIN_FILE, "ce_pins", {**PIN_MAP, "sub": "VSS"})
+    with pytest.raises(BenchError, match="both name pin VDD"):
+        Dut(PIN_FILE, "ce_pins", {**PIN_MAP, "ibias": "VDD"})
+    with pytest.raises(BenchError, match="0 subcircuit lines"):
+        Dut(PIN_FILE, "ce_nosuch", PIN_MAP)

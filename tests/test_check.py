@@ -9,15 +9,15 @@ from agrelle import check, spec
 CORNERS = ["typ", "slow", "fast"]
 
 
-def fig(row, corner, value, view="pre", terms=None, unit=""):
-    d = {"row": row, "corner": corner, "view": view, "value": value, "unit": unit, "run": "test"}
+def fig(row, corner, value, view="pre", terms=None, unit="", block="pa_ab"):
+    d = {"block": block, "row": row, "corner": corner, "view": view, "value": value, "unit": unit, "run": "test"}
     if terms:
         d["terms"] = terms
     return d
 
 
-def verdict(rid, figs, view="pre"):
-    return check.judge_row(spec.row(rid), view, figs, CORNERS)
+def verdict(rid, figs, view="pre", block="pa_ab"):
+    return check.judge_row(spec.row(rid), view, figs, CORNERS, block)
 
 
 @pytest.mark.parametrize("rid,good,bad", [
@@ -99,14 +99,15 @@ def test_nan_fails():
 def test_once_met_binding_row_now_missed_fails():
     figs = [fig("op1db", c, 9.0 if c == "fast" else 12.0) for c in CORNERS]
     vs = [verdict("op1db", figs)]
-    assert check.regressions(vs, {"op1db/pre": "run1"})
+    assert check.regressions(vs, {"pa_ab/op1db/pre": "run1"})
     assert not check.regressions(vs, {})
+    assert not check.regressions(vs, {"nokit_block/op1db/pre": "run1"})    # another block's record
     # a stretch row gates nothing even when recorded
     vs = [verdict("psat", [fig("psat", c, 1.0) for c in CORNERS])]
-    assert not check.regressions(vs, {"psat/pre": "run1"})
+    assert not check.regressions(vs, {"pa_ab/psat/pre": "run1"})
     # unmeasured once-met binding row also fails
     vs = [verdict("op1db", [])]
-    assert check.regressions(vs, {"op1db/pre": "run1"})
+    assert check.regressions(vs, {"pa_ab/op1db/pre": "run1"})
 
 
 def test_unreadable_figures_fail(tmp_path):
@@ -130,6 +131,30 @@ def test_main_exit_codes(tmp_path):
     figs.write_text(json.dumps({"figures": [fig("op1db", c, 12.0 if c != "slow" else 9.0) for c in CORNERS]}))
     met.write_text(json.dumps({"met": {}}))
     assert check.main(["--figures", str(figs), "--met-once", str(met)]) == 0
-    met.write_text(json.dumps({"met": {"op1db/pre": "r"}}))
+    met.write_text(json.dumps({"met": {"pa_ab/op1db/pre": "r"}}))
     assert check.main(["--figures", str(figs), "--met-once", str(met)]) == 1
     assert check.main(["--figures", str(tmp_path / "none.json"), "--met-once", str(met)]) == 2
+
+
+def test_figures_of_another_block_are_not_judged_for_this_one():
+    figs = [fig("op1db", c, 12.0) for c in CORNERS] + [fig("op1db", "slow", 3.0, block="pa_f_nokit")]
+    assert verdict("op1db", figs).status == "met"
+    assert verdict("op1db", figs, block="pa_f_nokit").status == "missed"
+
+
+def test_row_no_block_holds_is_not_built_and_named():
+    vs = check.judge_all([fig("op1db", c, 12.0) for c in CORNERS], held={"op1db": ["pa_ab"]})
+    enable = [v for v in vs if v.row.id == "enable"]
+    assert enable and all(v.status == "not built" and not v.block for v in enable)
+    assert "no block is held against it" in enable[0].line()
+    with pytest.raises(check.CheckInputError):
+        check.judge_all([], held={"nokit_row": ["pa_ab"]})
+
+
+def test_record_without_block_is_refused(tmp_path):
+    p = tmp_path / "f.json"
+    d = fig("op1db", "typ", 12.0)
+    del d["block"]
+    p.write_text(json.dumps({"figures": [d]}))
+    with pytest.raises(check.CheckInputError):
+        check.load_figures(p)

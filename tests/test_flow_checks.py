@@ -18,8 +18,9 @@ def test_s21_vs_gain_cross_check_limits():
         flow.crosscheck({"corner": "slow", "s21_db_f0": 9.5}, {"gain_ss_db": 6.5})
 
 
-def rec(v, corner="typ", row="op1db", terms=None):
-    d = {"row": row, "quantity": "q", "corner": corner, "view": "pre", "value": v, "unit": "dBm", "run": "r"}
+def rec(v, corner="typ", row="op1db", terms=None, block="pa_ab"):
+    d = {"block": block, "row": row, "quantity": "q", "corner": corner, "view": "pre", "value": v, "unit": "dBm",
+         "run": "r"}
     if terms:
         d["terms"] = terms
     return d
@@ -34,6 +35,7 @@ def test_compare_rounding_and_changes():
     a = rec(1.5, row="k", terms={"K_min": 1.5, "delta_max": 0.9})
     b = rec(1.5, row="k", terms={"K_min": 1.5, "delta_max": 0.95})
     assert datasheet.compare([a], [b])
+    assert datasheet.compare([rec(12.34)], [rec(12.34, block="pa_f_nokit")])   # the same figure of another block
 
 
 def test_committed_datasheet_is_rendered_from_committed_figures():
@@ -47,8 +49,10 @@ def test_committed_datasheet_is_rendered_from_committed_figures():
 def test_every_row_figure_names_corner_view_run():
     data = json.loads((REPO / "docs" / "figures.json").read_text())["figures"]
     assert data
+    from agrelle import blocks
     for f in data:
         assert f["corner"] in ("typ", "slow", "fast") and f["view"] in ("analysis", "pre", "post") and f["run"]
+        assert f["block"] in blocks.names()
 
 
 def test_wrong_kit_is_refused(monkeypatch, tmp_path):
@@ -60,14 +64,17 @@ def test_wrong_kit_is_refused(monkeypatch, tmp_path):
 
 
 def test_fault_patches_are_marked_and_apply():
-    names = {f.patch for f in faults.FAULTS}
-    on_disk = {p.name for p in (REPO / "tests" / "faults").glob("*.patch")}
+    """Every fault a description lists has its patch in the owning block's faults/ folder, marked as a
+    deliberate test bug, and applies to the repository; no patch on disk is left out of the list."""
+    listed = faults.listed()
+    assert listed
+    names = {(f.owner, f.patch) for f in listed}
+    on_disk = {(p.parent.parent.name, f"faults/{p.name}") for p in (REPO / "blocks").glob("*/faults/*.patch")}
     assert names == on_disk, (names ^ on_disk)
-    for f in faults.FAULTS:
-        text = (REPO / "tests" / "faults" / f.patch).read_text()
-        assert faults.patch_header_ok(text), f.patch
-        p = subprocess.run(["git", "apply", "--check", str(REPO / "tests" / "faults" / f.patch)], cwd=REPO,
-                           capture_output=True, text=True)
+    for f in listed:
+        path = REPO / "blocks" / f.owner / f.patch
+        assert faults.patch_header_ok(path.read_text()), f.patch
+        p = subprocess.run(["git", "apply", "--check", str(path)], cwd=REPO, capture_output=True, text=True)
         assert p.returncode == 0, f"{f.patch}: {p.stderr}"
 
 
@@ -76,7 +83,8 @@ def test_unmarked_patch_is_refused():
 
 
 def test_judged_record_fields_and_verdicts():
-    r = flow.judged({"row": "op1db", "corner": "typ", "view": "pre", "value": 10.0, "unit": "dBm", "run": "x"})
+    r = flow.judged({"block": "pa_ab", "row": "op1db", "corner": "typ", "view": "pre", "value": 10.0, "unit": "dBm",
+                     "run": "x"})
     assert (r["limit"], r["sense"], r["verdict"]) == (10.0, ">=", "meets")
     assert flow.judged({**r, "value": 9.999})["verdict"] == "misses"
     k = {"row": "k", "corner": "typ", "view": "pre", "value": 1.5, "unit": "", "run": "x",
@@ -92,3 +100,22 @@ def test_compare_sees_a_changed_verdict_or_run():
     b = dict(a, verdict="misses")
     assert datasheet.compare([a], [b])
     assert datasheet.compare([a], [dict(a, run="other")])
+
+
+def test_benches_are_chosen_by_the_rows_bench_names(monkeypatch):
+    from agrelle import blocks
+    assert flow.benches_of("pa_ab") == ["sparam", "power"]
+    real = blocks.desc
+    monkeypatch.setattr(blocks, "desc", lambda n: dict(real(n), rows=["s11"]) if n == "pa_ab" else real(n))
+    assert flow.benches_of("pa_ab") == ["sparam"]
+    monkeypatch.setattr(blocks, "desc", lambda n: dict(real(n), rows=["enable", "evm16qam"]) if n == "pa_ab" else real(n))
+    assert flow.benches_of("pa_ab") == []             # no bench of that name is built: rows stay not built
+    with pytest.raises(blocks.BlockError, match="has a built bench"):
+        flow.run_view("pa_ab", "pre", REPO / "README.md", ["typ"])
+
+
+def test_a_step_that_cannot_run_exits_2(monkeypatch, tmp_path):
+    monkeypatch.setattr(paths, "BUILD", tmp_path)
+    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    assert flow.main(["figures"]) == 2                # no figure files: cannot run, never a pass
+    assert flow.main(["sim", "--block", "nokit_block"]) == 2

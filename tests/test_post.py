@@ -8,6 +8,8 @@ from agrelle import post
 from agrelle.paths import REPO
 from agrelle.signoff import pex
 
+from designs import top_tree
+
 X = """* Extracted by KLayout
 .SUBCKT pa_ab RFIN RFOUT VCC IBIAS GND
 X$1 RFIN MIN GND pa_in
@@ -58,12 +60,13 @@ def test_route_model_scales():
 
 
 def test_skin_factor_limits():
-    assert post.skin_factor(0.42e-6, 0.115, 1e6) == pytest.approx(1.0, abs=0.01)   # thin metal, low f
-    assert post.skin_factor(3e-6, 0.011) > 3                                       # TopMetal2 at 28 GHz
+    from agrelle import passives
+    assert passives.skin_factor(0.115, 0.42e-6, 1e6) == pytest.approx(1.0, abs=0.01)   # thin metal, low f
+    assert passives.skin_factor(0.011, 3e-6) > 3                                       # TopMetal2 at 28 GHz
 
 
 def _design():
-    return json.loads((REPO / "tests" / "cases" / "design_provisional.json").read_text())
+    return top_tree()
 
 
 def test_pex_net_not_in_lvs_fails(tmp_path):
@@ -102,9 +105,10 @@ def test_extraction_missing_a_device_fails(tmp_path):
 def test_spiral_key_unique_and_tolerance():
     from agrelle.spiral import Spiral
     d = _design()
-    lv = Spiral.from_dict(d["spirals"]["lp"]).lvs_params_closed_form()
+    lp = [dv for _, _, dv in d.devices() if dv.name == "LP"][0]
+    lv = Spiral.from_coil(lp.size).lvs_params_closed_form()
     p = {"w": lv["w"] * 1e-6, "s": lv["s"] * 1e-6, "d": lv["d"] * 1e-6, "nr_r": lv["nr_r"]}
-    assert post.spiral_key(d, p) == "lp"
+    assert post.spiral_key(d, p) == "LP"
     with pytest.raises(post.PostError):
         post.spiral_key(d, dict(p, w=p["w"] * 1.2))
 
@@ -120,12 +124,12 @@ def test_full_synthetic_post_netlist(tmp_path):
          "carries": ["Q1.C", "Q2.C"]},
         {"net": "COL", "block": "pa_core", "terminal": "Q3.C", "layer": "TopMetal2", "length_um": 20, "width_um": 10,
          "carries": ["Q1.C", "Q2.C", "Q3.C"]},
-        {"net": "VCC", "block": "pa_load", "terminal": "PIN.VCC", "layer": "TopMetal2", "length_um": 100, "width_um": 10},
+        {"net": "VCC", "block": "pa_ab_load", "terminal": "PIN.VCC", "layer": "TopMetal2", "length_um": 100, "width_um": 10},
         {"net": "GND", "block": "pa_core", "terminal": "Q1.E", "layer": "Metal3", "length_um": 10, "width_um": 5, "parallel": "p1"},
         {"net": "GND", "block": "pa_core", "terminal": "Q1.E", "layer": "Metal4", "length_um": 10, "width_um": 5, "parallel": "p1"},
     ]
     text, st = post.build_netlist(d, p, [("COL", pex.SUBSTRATE, 5e-15)], routes)
-    assert st["devices"] == sum(len(b.devs) for b in __import__("agrelle.cell", fromlist=["x"]).blocks(d))
+    assert st["devices"] == len(d.devices()) == 17
     # the trunk carrying all three collectors ends on COL; the pin route joins VCC to VCC_int
     assert any(l.startswith("Lroute") and l.endswith(" COL " + l.split()[-1]) or " COL " in l for l in text.splitlines())
     assert "VCC_int" in text and "Cpex0 COL GND 5e-15" in text
@@ -153,7 +157,8 @@ def test_missing_mim_in_kpex_is_subtracted_once():
     lv = [post.XDev("C1", "cap_cmim", ["MIN", "BASE"], {"w": 14.09e-6, "l": 14.09e-6}),
           post.XDev("C2", "cap_cmim", ["N1", "GND"], {"w": 15e-6, "l": 15e-6})]
     kx = [post.XDev("K2", "cap_cmim", ["$1.N1", "GND"], {"w": 15e-6, "l": 15e-6})]
-    cm = post.mim_c(14.09e-6, 14.09e-6)
+    from agrelle import passives
+    cm = passives.cmim_c(14.09, 14.09)
     caps, notes = post.reconcile_caps([("$1.N1", "GND", 1e-15), ("BASE", "MIN", cm + 3e-15)], kx, lv)
     assert ("N1", "GND", 1e-15) in caps or ("GND", "N1", 1e-15) in caps
     assert notes and any(set((a, b)) == {"BASE", "MIN"} and c == pytest.approx(3e-15) for a, b, c in caps)
@@ -165,8 +170,8 @@ def test_post_netlist_does_not_depend_on_hash_seed(tmp_path):
     """The post-layout netlist (and so the run id of the figures) must be the same in every process."""
     import subprocess
     import sys
-    code = ("import json,sys; from pathlib import Path; from agrelle import post; "
-            "d=json.load(open('tests/cases/design_provisional.json')); p=Path(sys.argv[1]); "
+    code = ("import sys; sys.path[:0] = ['tests', '.']; from pathlib import Path; from agrelle import post; "
+            "from designs import top_tree; d=top_tree(); p=Path(sys.argv[1]); "
             "p.write_text(post.synthetic_extraction(d)); "
             "r=[{'net':'IBIAS','block':'pa_bias','terminal':t,'layer':'Metal2','length_um':10,'width_um':1} "
             "for t in ('QREF.C','QREF.B','RBB.P','CREF.PLUS')]; "

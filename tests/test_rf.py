@@ -1,12 +1,19 @@
-"""Unit tests of agrelle.rf and of the pure parts of the benches; no ngspice is run here."""
+"""Unit tests of agrelle.rf and of the pure parts of the benches (figures, grids, deck text); no
+ngspice is run here."""
 from __future__ import annotations
+
+from pathlib import Path
 
 import numpy as np
 import pytest
 import skrf
 
 from agrelle import corners, rf
-from agrelle.benches import BenchError, power, sparam
+from agrelle.benches import BenchError, Dut, as_dut, power, sparam
+
+PA_AB_PINS = {"rf_in": "RFIN", "rf_out": "RFOUT", "vcc": "VCC", "ibias": "IBIAS", "gnd": "GND"}   # ce_dut's pins
+
+CE_DUT = Path(__file__).parent / "cases" / "benches" / "ce_dut.cir"
 
 RNG = np.random.default_rng(20240)  # fixed seed
 
@@ -193,3 +200,36 @@ def test_frequency_grid():
         sparam.freq_grid(1e9, 100e9, 0.22e9)         # 450 steps, but 28 GHz falls between
     with pytest.raises(BenchError):
         sparam.freq_grid(1.1e9, 100.1e9, 0.25e9)     # 28 GHz not on grid
+
+
+# ---------------------------------------------------------------- deck text
+
+def test_bench_decks_write_binary_raw_files_and_quit():
+    dut = Dut(CE_DUT, "ce_dut", PA_AB_PINS)
+    c = corners.get("typ")
+    decks = {"sp": sparam.sp_deck(dut, c, 1.5, 5e-4, sparam.freq_grid()),
+             "ac": sparam.ac_deck(dut, c, 1.5, 5e-4, 28e9),
+             "tran": power.point_deck(dut, c, 1.5, 5e-4, -10.0, 28e9, 15, 5, 64, "col", 50.0, 50.0)}
+    for name, deck in decks.items():
+        assert "wrdata" not in deck, name
+        assert "\nX1 in out vcc ib 0 ce_dut\n" in deck, name
+        body = deck[deck.index(".control\n"):]
+        assert body.startswith(".control\nset filetype=binary\n"), name
+        # quit ends ngspice before the second pass that spicelib's `-r <deck>.raw` would start
+        assert body.endswith("\nquit\n.endc\n.end\n"), name
+    assert "\nwrite sp_data.raw S_1_1 S_1_2 S_2_1 S_2_2\n" in decks["sp"]
+    assert "\nwrite zin_data.raw v(in) i(vs) v(out)\n" in decks["ac"]
+    t = decks["tran"]
+    vecs = " ".join(power.RAW_VECS + ["v(x1.col)"])
+    assert t.count(f"\nwrite tran_data.raw {vecs}\n") == 2
+    assert t.index("run\n") < t.index("write") < t.index("linearize") < t.index("set appendwrite") \
+        < t.rindex("write")
+
+
+def test_dut_from_tuples():
+    with pytest.raises(BenchError, match="never assumed"):
+        as_dut((CE_DUT, "ce_dut"))
+    other = {**PA_AB_PINS, "rf_in": "RFOUT", "rf_out": "RFIN"}
+    assert as_dut((CE_DUT, "ce_dut", other)).instance_line() == "X1 out in vcc ib 0 ce_dut"
+    with pytest.raises(BenchError, match="does not exist"):
+        Dut(CE_DUT.with_name("none.cir"), "ce_dut", PA_AB_PINS)

@@ -1,7 +1,7 @@
 """Unit tests of agrelle.spiral: formulas, resistance, drawn geometry vs LVS line, input checks.
 
 Fast (klayout.db regions only, about 2 s).  The kit's DRC and LVS runs are not here:
-they are in blocks/spiral_probe/probe.py (results in build/spiral/probe_results.json).
+they are in probes/spiral_probe/probe.py (results in build/spiral/probe_results.json).
 """
 from __future__ import annotations
 
@@ -253,11 +253,18 @@ def test_on_grid_and_via_enclosure():
 
 
 # ------------------------------------------------------------------ input checks
-def test_from_dict_reads_provisional_design():
-    d = json.loads((CASES / "design_provisional.json").read_text())
-    for name, g in d["spirals"].items():
-        sp = Spiral.from_dict(g)
-        assert sp.to_dict() == {k: float(g[k]) for k in Spiral.KEYS}
+def test_from_dict_and_coil_read_provisional_design():
+    from designs import circuits
+    n = 0
+    for b in circuits().values():
+        for dv in b.devs:
+            if dv.kind != "spiral":
+                continue
+            g = {k: getattr(dv.size, k) for k in Spiral.KEYS}
+            assert Spiral.from_dict(g).to_dict() == {k: float(g[k]) for k in Spiral.KEYS}
+            assert Spiral.from_coil(dv.size).to_coil() == dv.size
+            n += 1
+    assert n == 4
 
 
 @pytest.mark.parametrize("bad", [

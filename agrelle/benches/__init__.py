@@ -1,45 +1,80 @@
 """Simulation benches around a device under test (DUT) subcircuit.
 
-The DUT is a SPICE subcircuit with pins `RFIN RFOUT VCC IBIAS GND`, given as
-(include file, subcircuit name). Every bench instances it as X1 between nodes
-`in out vcc ib 0`, supplies VCC from an ideal voltage source `VCC`, IBIAS from an
-ideal DC current source `IB` into the IBIAS pin, and 50-ohm RF terminations.
-The DUT's kit models come from the corner's .lib lines (agrelle.corners).
+The DUT is Dut(include, subckt, pins): the SPICE file holding the subcircuit, its name, and `pins`,
+a map from the bench roles rf_in, rf_out, vcc, ibias, gnd to the DUT's pin names (a block's
+description gives it: blocks/<block>/block.json "benches"). Every bench
+instances it as X1 with the role nodes in, out, vcc, ib, 0; the order of the nodes on the X1 line is
+the order of the pins on the DUT's `.subckt` line read from the include file (agrelle.circuit.instance),
+never typed here. A subcircuit line with a pin the map does not name, or a map naming a pin the
+subcircuit line lacks, raises BenchError naming it. VCC comes from an ideal voltage source `VCC`,
+IBIAS from an ideal DC current source `IB` into the IBIAS pin; 50-ohm RF terminations. The DUT's kit
+models come from the corner's .lib lines (agrelle.corners).
 
-Shared here: the Dut record, the deck header, the wrdata reader and BenchError.
+Results come back as binary ngspice raw files read with agrelle.ngspice.read_raw (spicelib RawRead);
+read_results() turns its RawError into BenchError.
+
+Shared here: the Dut record, the deck header, read_results and BenchError.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
+from .. import circuit as _circuit
 from .. import corners as _corners
+from .. import ngspice as _ngspice
 
 
 class BenchError(RuntimeError):
     """A bench could not produce a trustworthy result (missing data, NaN, failed cross-check)."""
 
 
+# Bench role -> the bench's node for it.
+ROLE_NODES = {"rf_in": "in", "rf_out": "out", "vcc": "vcc", "ibias": "ib", "gnd": "0"}
 @dataclass(frozen=True)
 class Dut:
     include: Path   # SPICE file holding the subcircuit
-    subckt: str     # its name; pins RFIN RFOUT VCC IBIAS GND
+    subckt: str     # its name
+    pins: dict      # bench role -> DUT pin name (every role of ROLE_NODES, each pin once)
 
     def __post_init__(self):
         object.__setattr__(self, "include", Path(self.include).resolve())
+        object.__setattr__(self, "pins", dict(self.pins))
         if not self.include.is_file():
             raise BenchError(f"DUT file {self.include} does not exist")
         if not self.subckt or any(c.isspace() for c in self.subckt):
             raise BenchError(f"bad subcircuit name {self.subckt!r}")
+        unknown = sorted(set(self.pins) - set(ROLE_NODES))
+        missing = [r for r in ROLE_NODES if r not in self.pins]
+        if unknown or missing:
+            raise BenchError(f"DUT pin map: unknown roles {unknown}, roles without a pin {missing} "
+                             f"(the roles: {list(ROLE_NODES)})")
+        seen: dict = {}
+        for role, pin in self.pins.items():
+            if not isinstance(pin, str) or not pin or any(c.isspace() for c in pin):
+                raise BenchError(f"DUT pin map: role {role} names a bad pin {pin!r}")
+            if pin.lower() in seen:
+                raise BenchError(f"DUT pin map: roles {seen[pin.lower()]} and {role} both name pin {pin}")
+            seen[pin.lower()] = role
+        self.instance_line()   # the subcircuit line must fit the map; raises BenchError naming a pin
+
+    def instance_line(self, inst: str = "X1") -> str:
+        """The instance line, nodes in the order of the DUT's .subckt line in the include file."""
+        nodes = {pin: ROLE_NODES[role] for role, pin in self.pins.items()}
+        try:
+            return _circuit.instance(inst, self.subckt, nodes, self.include.read_text())
+        except _circuit.CircuitError as e:
+            raise BenchError(f"DUT {self.include.name}: {e}") from e
 
 
 def as_dut(dut) -> Dut:
+    """A Dut from a Dut or (include, subckt, pins); there is no default pin map."""
     if isinstance(dut, Dut):
         return dut
-    include, subckt = dut
-    return Dut(Path(include), subckt)
+    if len(dut) != 3:
+        raise BenchError(f"a DUT is (include, subckt, pins), not {dut!r}: the pin map is never assumed")
+    include, subckt, pins = dut
+    return Dut(Path(include), subckt, pins)
 
 
 def header(title: str, dut: Dut, corner: _corners.Corner, vcc: float, ibias: float) -> str:
@@ -54,48 +89,15 @@ def header(title: str, dut: Dut, corner: _corners.Corner, vcc: float, ibias: flo
         f"* corner {corner.name}: {' '.join(s for _, s in corner.libs)}, {corner.temp:g} C, VCC {vcc:.6g} V\n"
         + _corners.deck_lines(corner)
         + f".include {dut.include}\n"
-        f"X1 in out vcc ib 0 {dut.subckt}\n"
+        + dut.instance_line("X1") + "\n"
         f"VCC vcc 0 dc {vcc:.9g}\n"
         f"IB 0 ib dc {ibias:.9g}\n"
     )
 
 
-# Control lines that make wrdata write a header of vector names, one shared scale
-# column, and 12 significant digits.
-WRDATA_SETUP = "set wr_vecnames\nset wr_singlescale\noption numdgt=12\n"
-
-
-def read_wrdata(path: Path, names: list[str], complex_: bool = False) -> tuple[np.ndarray, dict]:
-    """Read a wrdata file written with WRDATA_SETUP.
-
-    Returns (scale, {name: array}). With complex_=True each vector occupies two
-    columns (real, imaginary) under the same header name, and arrays are complex.
-    Raises BenchError when the header does not list exactly the names asked for,
-    when a row is short, or when any value is NaN or inf.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"wrdata file {path} missing")
-    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
-    if len(lines) < 2:
-        raise BenchError(f"wrdata file {path} has no data rows")
-    head = lines[0].split()
-    per = 2 if complex_ else 1
-    want = [head[0]] + [n for n in names for _ in range(per)]
-    if [h.lower() for h in head] != [w.lower() for w in want]:
-        raise BenchError(f"{path.name}: header {head} is not the expected {want}")
+def read_results(path: Path, names, plots: int) -> list:
+    """read_raw(path, names, plots) with its RawError turned into BenchError."""
     try:
-        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
-    except ValueError as e:
-        raise BenchError(f"{path.name}: unreadable number ({e})") from e
-    if data.ndim != 2 or data.shape[1] != len(want):
-        raise BenchError(f"{path.name}: rows do not all have {len(want)} columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name}: NaN or inf in the data")
-    out = {}
-    for i, n in enumerate(names):
-        if complex_:
-            out[n] = data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i]
-        else:
-            out[n] = data[:, 1 + i]
-    return data[:, 0], out
+        return _ngspice.read_raw(path, names=names, plots=plots)
+    except _ngspice.RawError as e:
+        raise BenchError(str(e)) from e

@@ -7,8 +7,10 @@ Per point: source `VS src 0 sin(0 A f0)` behind `RS` 50 ohm into RFIN, A = sqrt(
 so Pin is the available power of the source; RFOUT loaded by `RL` 50 ohm (the DUT carries
 its own output DC block). `.tran tstep tstop 0 tmax` with tstep = T/samples_per_period and
 tmax = tstep/2; the run covers settle_periods + periods whole periods from the DC operating
-point. ngspice writes the native time points (raw.txt), then `linearize` puts the vectors
-on the uniform tstep grid (lin.txt). The analysed window is the last `periods` periods.
+point. ngspice writes the native time points as the first plot of the binary raw file
+tran_data.raw, then `linearize` puts the same vectors on the uniform tstep grid and `write` (with
+`set appendwrite`) adds them as its second plot; read_raw reads both (exactly two plots, every
+vector named, no NaN/inf). The analysed window is the last `periods` periods.
 
 Figures of a point:
   Pout  = fundamental power in RL, |V1|^2/(2 RL), from the FFT of v(out) over the window
@@ -37,7 +39,7 @@ import numpy as np
 from .. import corners as _corners
 from .. import ngspice, rf
 from ..paths import run_dir
-from . import WRDATA_SETUP, BenchError, as_dut, header, read_wrdata
+from . import BenchError, as_dut, header, read_results
 
 MAX_WORKERS = 3  # parallel ngspice processes allowed on the shared machine
 
@@ -58,12 +60,12 @@ def point_deck(dut, corner, vcc: float, ibias: float, pin_dbm: float, f0: float,
         + f"RS src in {rs:.9g}\n"
         + f"RL out 0 {rl:.9g}\n"
         + f".tran {tstep:.15g} {tstop:.15g} 0 {tstep / 2:.15g}\n"
-        + ".control\nrun\n"
-        + WRDATA_SETUP
-        + "wrdata raw.txt " + " ".join(RAW_VECS + [col]) + "\n"
-        + "linearize " + " ".join(RAW_VECS) + "\n"
-        + "wrdata lin.txt " + " ".join(RAW_VECS) + "\n"
-        + ".endc\n.end\n"
+        + ".control\nset filetype=binary\nrun\n"
+        + "write tran_data.raw " + " ".join(RAW_VECS + [col]) + "\n"
+        + "linearize " + " ".join(RAW_VECS + [col]) + "\n"
+        + "set appendwrite\n"
+        + "write tran_data.raw " + " ".join(RAW_VECS + [col]) + "\n"
+        + "quit\n.endc\n.end\n"
     )
 
 
@@ -136,11 +138,16 @@ def run_point(dut, corner: str, *, vcc: float, ibias: float, pin_dbm: float, ind
     deck = point_deck(dut, c, vcc, ibias, pin_dbm, f0, settle_periods, periods,
                       samples_per_period, col_node, rs, rl)
     t_start = time.perf_counter()
-    log = ngspice.run(deck, rd, "tran", outputs=("raw.txt", "lin.txt"))
+    log = ngspice.run(deck, rd, "tran", outputs=("tran_data.raw",))
     _corners.check_temp_in_log(log, c)
     col_key = f"v(x1.{col_node})"
-    t_raw, raw = read_wrdata(rd / "raw.txt", RAW_VECS + [col_key])
-    t_lin, lin = read_wrdata(rd / "lin.txt", RAW_VECS)
+    names = RAW_VECS + [col_key]
+    native, uniform = read_results(rd / "tran_data.raw", names, plots=2)
+    if (native.name, uniform.name) != ("Transient Analysis", "Transient Analysis (linearized)"):
+        raise BenchError(f"{rd / 'tran_data.raw'}: plots {native.name!r}, {uniform.name!r}, not the "
+                         f"transient and its linearized copy")
+    t_raw, raw = native.scale, {n: native.vec(n) for n in names}
+    t_lin, lin = uniform.scale, {n: uniform.vec(n) for n in names}
     n_lin = (settle_periods + periods) * samples_per_period + 1
     if t_lin.size != n_lin:
         raise BenchError(f"{rd}: linearized run has {t_lin.size} points, expected {n_lin}")

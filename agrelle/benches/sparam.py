@@ -5,9 +5,9 @@ z0 50`; the VCC and IBIAS supplies are ordinary sources, not ports. The sweep is
 f_start..f_stop with step f_step (default 1-100 GHz, 0.25 GHz, 397 points), and f0
 (28 GHz) must be a grid point: the bench raises otherwise rather than interpolate.
 ngspice 45 names the results S_1_1, S_1_2, S_2_1, S_2_2 (complex, also Y_i_j, Z_i_j);
-they are written with `wrdata` (header of names, single frequency column, each complex
-vector as a real and an imaginary column, 12 digits) and read back by name; a wrong
-header, a wrong frequency grid, or any NaN/inf fails the bench.
+they are written to the binary raw file sp_data.raw (`write`, one "SP Analysis" plot) and read
+back by name with agrelle.ngspice.read_raw (spicelib RawRead); a missing vector, a plot count
+other than one, a wrong frequency grid, or any NaN/inf fails the bench.
 
 Run 2 (`.ac`, a separate ngspice process and run folder): a 50-ohm source `VS` (ac 1)
 through `RS` 50 ohm drives RFIN, RFOUT is loaded by a 50-ohm resistor; at f0 only.
@@ -27,9 +27,10 @@ import numpy as np
 from .. import corners as _corners
 from .. import ngspice, rf
 from ..paths import run_dir
-from . import WRDATA_SETUP, BenchError, as_dut, header, read_wrdata
+from . import BenchError, as_dut, header, read_results
 
 S_NAMES = ["S_1_1", "S_1_2", "S_2_1", "S_2_2"]
+AC_NAMES = ["v(in)", "i(vs)", "v(out)"]
 
 
 def freq_grid(f_start: float = 1e9, f_stop: float = 100e9, f_step: float = 0.25e9,
@@ -60,10 +61,10 @@ def sp_deck(dut, corner, vcc: float, ibias: float, grid: np.ndarray) -> str:
         + "V1 in 0 dc 0 ac 1 portnum 1 z0 50\n"
         + "V2 out 0 dc 0 ac 0 portnum 2 z0 50\n"
         + ".control\n"
+        + "set filetype=binary\n"
         + f"sp lin {grid.size} {grid[0]:.12g} {grid[-1]:.12g} 0\n"
-        + WRDATA_SETUP
-        + "wrdata sp.txt " + " ".join(S_NAMES) + "\n"
-        + ".endc\n.end\n"
+        + "write sp_data.raw " + " ".join(S_NAMES) + "\n"
+        + "quit\n.endc\n.end\n"
     )
 
 
@@ -74,10 +75,10 @@ def ac_deck(dut, corner, vcc: float, ibias: float, f0: float) -> str:
         + "RS src in 50\n"
         + "RL out 0 50\n"
         + ".control\n"
+        + "set filetype=binary\n"
         + f"ac lin 1 {f0:.12g} {f0:.12g}\n"
-        + WRDATA_SETUP
-        + "wrdata zin.txt v(in) i(vs) v(out)\n"
-        + ".endc\n.end\n"
+        + "write zin_data.raw " + " ".join(AC_NAMES) + "\n"
+        + "quit\n.endc\n.end\n"
     )
 
 
@@ -105,22 +106,27 @@ def run_sparam(dut, corner: str = "typ", *, vcc: float, ibias: float, f0: float 
     t_start = time.perf_counter()
 
     rd_sp = run_dir("benches", tag, c.name, "sp")
-    log = ngspice.run(sp_deck(dut, c, v, ibias, grid), rd_sp, "sp", outputs=("sp.txt",))
+    log = ngspice.run(sp_deck(dut, c, v, ibias, grid), rd_sp, "sp", outputs=("sp_data.raw",))
     _corners.check_temp_in_log(log, c)
-    freq, vec = read_wrdata(rd_sp / "sp.txt", S_NAMES, complex_=True)
+    (pl,) = read_results(rd_sp / "sp_data.raw", S_NAMES, plots=1)
+    if pl.name != "SP Analysis" or not pl.is_complex:
+        raise BenchError(f"{rd_sp / 'sp_data.raw'}: plot {pl.name!r} is not a complex SP Analysis")
+    freq = pl.scale
     if freq.size != grid.size or np.max(np.abs(freq - grid)) > 1e-6 * grid[-1]:
         raise BenchError(f".sp returned {freq.size} points, not the {grid.size}-point grid asked for")
     freq = grid  # exact grid values; checked equal above
     s = np.empty((freq.size, 2, 2), dtype=complex)
-    s[:, 0, 0], s[:, 0, 1] = vec["S_1_1"], vec["S_1_2"]
-    s[:, 1, 0], s[:, 1, 1] = vec["S_2_1"], vec["S_2_2"]
+    s[:, 0, 0], s[:, 0, 1] = pl.vec("S_1_1"), pl.vec("S_1_2")
+    s[:, 1, 0], s[:, 1, 1] = pl.vec("S_2_1"), pl.vec("S_2_2")
 
     rd_ac = run_dir("benches", tag, c.name, "zin")
-    log = ngspice.run(ac_deck(dut, c, v, ibias, f0), rd_ac, "zin", outputs=("zin.txt",))
+    log = ngspice.run(ac_deck(dut, c, v, ibias, f0), rd_ac, "zin", outputs=("zin_data.raw",))
     _corners.check_temp_in_log(log, c)
-    fac, acv = read_wrdata(rd_ac / "zin.txt", ["v(in)", "i(vs)", "v(out)"], complex_=True)
-    if fac.size != 1 or abs(fac[0] - f0) > 1e-9 * f0:
-        raise BenchError(f"AC run returned frequencies {fac}, not {f0:g} Hz")
+    (pa,) = read_results(rd_ac / "zin_data.raw", AC_NAMES, plots=1)
+    fac = pa.scale
+    if pa.name != "AC Analysis" or not pa.is_complex or fac.size != 1 or abs(fac[0] - f0) > 1e-9 * f0:
+        raise BenchError(f"AC run returned frequencies {fac} ({pa.name}), not {f0:g} Hz")
+    acv = {n: pa.vec(n) for n in AC_NAMES}
     i_in = -acv["i(vs)"][0]          # ngspice i(vs) flows + to - inside the source
     zin = complex(acv["v(in)"][0] / i_in)
     s11_z = complex(rf.s_from_z(zin, 50.0))

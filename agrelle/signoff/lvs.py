@@ -29,7 +29,7 @@ is no black box. A missing log, a log with both or neither phrase, a missing,
 empty or truncated lvsdb raise LvsError (never a verdict).
 
 Facts about the kit's LVS these readers rely on (kit as installed here,
-KLayout 0.30.8; see the probe report in blocks/kit_probe/README.md):
+KLayout 0.30.8; see the probe report in probes/kit_probe/README.md):
   - device parameters are compared with KLayout's default relative tolerance
     1e-6 on every primary parameter (dbDeviceClass.cc default_compare), because
     the deck sets a compare delegate only for inductors (5 % on w, s, d) and

@@ -1,0 +1,1 @@
+"""The design's blocks, one folder each (agrelle.blocks reads them)."""

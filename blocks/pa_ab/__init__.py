@@ -1,0 +1,1 @@
+"""Block pa_ab (blocks/pa_ab/block.json)."""

@@ -1,0 +1,1 @@
+"""Block pa_ab_load (blocks/pa_ab_load/block.json)."""

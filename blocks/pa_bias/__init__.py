@@ -1,0 +1,1 @@
+"""Block pa_bias (blocks/pa_bias/block.json)."""

@@ -1,0 +1,1 @@
+"""Block pa_core (blocks/pa_core/block.json)."""

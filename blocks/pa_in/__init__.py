@@ -1,0 +1,1 @@
+"""Block pa_in (blocks/pa_in/block.json)."""

@@ -1,108 +1,76 @@
-# pa_ab layout: floorplan, metals, current density, what was run
+# pa_ab layout: placement of the blocks, the rail, pins, metals, current density, what was run
 
-Generator: `agrelle/layout/pa.py` (SG13_dev PCells npn13G2 / rppd / cmim via
-`agrelle.layout.kitcells`, our spirals via `agrelle.spiral`). Output goes to
-`build/layout/<run>/` (git-ignored): `pa_ab.gds`, `routes.json`, `pa_ab_lvs.cdl`
-(= `agrelle.cell.netlist(d, "lvs")`), `layout.json`, `signoff.json`.
+Generators: one per block, `blocks/<block>/layout.py` (class `Layout` on
+`agrelle.layout.block.BlockLayout`: floorplan `plan`, drawing `draw`, routing `route`), on the shared
+helpers in `agrelle/layout/` (kitcells: the SG13_dev PCells npn13G2 / rppd / cmim by device kind;
+ports; wires: the routes.json recorder; routes: current classes and the record check; rails; caps;
+spirals: our spirals via `agrelle.spiral` and the keep-out check). Why each child's pieces sit where
+they do is in that child's notes.md (blocks/pa_in, pa_bias, pa_core, pa_ab_load); this file is
+pa_ab's part. It replaced the whole-cell generator `agrelle/layout/pa.py` (removed) and draws the
+same geometry (see "What was run").
 
-    export PDK=ihp-sg13g2 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-    klayout -zz -n sg13g2 -r agrelle/layout/pa.py -rd design=<design.json> -rd out=<dir>
-    .venv/bin/python -m agrelle.layout.pa --design <design.json> --out <dir> --signoff   # draw + ring + LVS + DRC
+    PDK=ihp-sg13g2 .venv/bin/python -m agrelle.layout --block pa_ab [--out DIR]
+    PDK=ihp-sg13g2 .venv/bin/python -m agrelle.signoff.cli {drc,lvs,ring} --block pa_ab [--gds G] [--netlist N] [--mp N]
 
-`--design` (and `-rd design`) defaults to `build/analysis/design.json`; there
-is no fallback.
+The first runs `agrelle/layout/draw.py` under `klayout -zz` (KLAYOUT_PATH from the kit) and writes
+`build/pa_ab/layout/` (or DIR): `pa_ab.gds`, `routes.json`, `layout.json`, `klayout_draw.log`, from
+the design records `build/<block>/design.json` of pa_ab and every block under it (no fallback: a
+missing record is exit 2). Sign-off runs only through the second (reports under
+`build/reports/pa_ab/`); the layout code has no sign-off driver. Any child can be drawn alone the same
+way (`--block pa_core`, ...) with the interface defaults its notes.md lists.
 
-## Hierarchy
+## Hierarchy and placement by ports
 
-`pa_ab` instantiates `pa_in`, `pa_bias`, `pa_load` with identity transforms
-and `pa_core` mirrored top-bottom about y = T (the top edge of the input row):
-pa_core is drawn in its own frame with the BASE bus at the bottom and the COL
-bus above the devices, and lands in the top with the BASE bus at the row's
-level. Each spiral is its own cell (`<block>_<name>`, e.g. `pa_in_LIM`),
-instantiated in its block (LIM as drawn, LBB mirrored left-right, LP turned
-180 deg, LO mirrored top-bottom); the kit's LVS flattens those (no schematic
-counterpart) and matches block for block. Pins: text on TopMetal2.text (134/25)
-plus a TopMetal2.pin rectangle on a top-level TopMetal2 stub at the cell edge:
-RFIN, VCC and GND (on the rail's west end) on the west edge, RFOUT east, IBIAS
-top.
+`pa_ab` holds one instance of each child cell (`pa_in`, `pa_bias`, `pa_core`, `pa_ab_load`), each
+drawn in its own frame. pa_ab plans them in this order, each interface value computed from what the
+children already planned report (their ports and extents), then places each child by landing one of
+its ports on a port of a child already placed (`agrelle.layout.ports.onto`: same point, opposite
+directions, same metal, landing boxes overlapping, same net of pa_ab):
 
-Net labels MIN, BASE, COL, N1, NF sit **inside block cells** (N1 and MIN in
-pa_in, BASE and NF in pa_bias, COL in pa_core), on the block's own TopMetal2.
-Seen with the kit's deep LVS on this cell: a label at the top level over a
-block's metal made that net an extra pin of the block (N1 on pa_in, NF on
-pa_bias: "No equivalent pin ... additional physical connections are made to
-the subcircuit cell"), and top-level labels on the joints made MIN/BASE/COL
-extra top-level pins of pa_ab (the kit's comparer still said match;
-`agrelle.signoff.lvs` rejects pins only in the layout). A flat extraction
-(klayout-pex) sees the block labels at the same places. Blocks join by
-overlapping TopMetal2 (MIN plate, BASE bus, COL bus / riser) and abutting rail
-segments; pa_bias draws its own TopMetal2 along the BASE bus as far as LBB's
-lead so that its BASE is one piece inside the block.
+| step | what pa_ab does | interface values handed down (current design, child frames, um) |
+|---|---|---|
+| 1 | MIN plate height: the taller of what pa_in and pa_bias need, at most the lower of CIM2's and CB's plates | h_min 13.38 to both |
+| 2 | pa_in: the anchor (its frame is the row frame, y = 0 the row top T) | |
+| 3 | pa_bias: its MIN port onto pa_in's MIN port (the MIN plate hands over at the block boundary, 1 um of overlap each way) | lbb_left 67.13 (LIM's coil + CLEAR_IND), base_h 8 (pa_core's bus) |
+| 4 | pa_core, mirrored top-bottom: its BASE port (the bus's west end) onto pa_bias's BASE stack | base_land -0.6..3.4 (the stack from pa_bias's east edge), base_reach 66.34 (LBB's lead LB + 1), riser_w 10 (pa_ab_load's riser) |
+| 5 | the GND rail: one bottom edge for all segments, the lowest of (core rail top - RAIL_H 8), (pa_in's rail top - RAIL_MIN 6), (pa_bias's, held at or below the core's, - 6) | rail_far 34.2 (core), rail_bottom -34.2 (pa_in, pa_bias), rail_top_max -26.2 (pa_bias) |
+| 6 | pa_bias's column: east of the core's rail end, QREF 6 um above the east rail segment, the top edge 5 um over the higher spiral keep-out (LIM's, LBB's) | core_east 117.64, base_bus_east 100.165, column_rail_top -26.2, y_top 101.01, column_rail no |
+| 7 | pa_ab_load: its COL port (the riser's top) onto pa_core's COL port (the middle device's place on the COL bus); the west edge far enough west for CDEC (the row shift), the east edge past the bias column + 3, LO, and the core's rail end + 12 | col_land -3..3, col_term Q2.C / col_feeds Q1..Q3.C, rail_bottom -14, rail_top -6, rail_west 50.425, notches 77.475..107.675 (under CREF), x_west -138.25, x_east 109.06 |
+| 8 | pa_in again: the west edge, the rail, what its MIN stretch carries | x_west -14.395, rail_bottom -34.2, min_term CB.PLUS, min_feeds CB.PLUS RB.P |
+| 9 | the cell's edges: west (step 7), east (step 7), top (step 6), bottom (the lowest child: pa_ab_load's lowest coil keep-out or CDEC's plate); after drawing, the whole is shifted by the west and bottom edges so that the cell starts at (0, 0), and all four are checked against what was drawn. The row top T (164.26) is thus the height of the row above the load's bottom | |
 
-## Floorplan (x right, y up)
+The instance transforms that result (current design): pa_in (14.395, 164.26), pa_bias (71.035,
+164.26), pa_core mirrored at the x axis then (90.825, 164.26), pa_ab_load (138.25, 144.06);
+layout.json `children`, `interfaces` and `child_ports` hold them. Each spiral is its own cell
+(`<block>_<name>`, e.g. `pa_in_LIM`), instantiated in its block (LIM as drawn, LBB mirrored
+left-right, LP turned 180 deg, LO mirrored top-bottom); the kit's LVS flattens those (no schematic
+counterpart) and matches block for block. Nothing but a spiral's own lead wires lies within 20 um
+(CLEAR_IND) of its coil: checked on the flattened cell after drawing (metal + MIM; the run fails
+otherwise); nothing is drawn inside IND but the spiral.
 
-The floorplan is drawn for short RF wiring (this replaced a one-line floorplan
-with every spiral above one line; see "Parasitics" below). T is the top edge of
-the input row and of the BASE bus; nothing there rises above it, so LIM and LBB
-sit 20 um (CLEAR_IND) above T and their lead wires are 10 um.
+The GND rail runs across the whole width under the core, one segment per block (each block draws its
+own, with a p+ substrate tap, so that every block's substrate and its GND metal are one net inside the
+block); the segments abut at the block boundaries: pa_in [west edge, its east edge], pa_bias [its west,
+its east edge], pa_core [its west edge, its rail end], pa_ab_load [the core's rail end, the east edge].
+Metal3..TopMetal2, Metal3..TopMetal1 along the core (3 um from the COL bus); under the input row it
+rises to 3 um below the caps.
 
-* Input row (pa_in, pa_bias), every cap hanging from T (Metal5 plate top at
-  T): RFIN (west edge, TopMetal2 6 um) onto CDC's top plate; CDC's bottom
-  plate into an N1 stack (Metal5..TopMetal2) and a TopMetal2 N1 plate over
-  CIM1 to LIM's lead LA; LIM's lead LB onto a TopMetal2 MIN plate over CIM2
-  and on over CB (pa_in | pa_bias between CIM2 and CB). RB under CB: its M pad
-  up a Metal1..Metal5 stack into CB's bottom plate (BASE), its P pad down to a
-  Metal1..TopMetal2 stack that a MIN strip over CB reaches. CB's bottom plate
-  into a BASE stack as tall as the BASE bus.
-* LIM above the row (lead LA on N1, LB on MIN, 9 um apart for the 1-turn LIM).
-  LBB above the core, mirrored: lead LB (BASE) straight down onto the BASE bus,
-  lead LA (NF) on its right.
-* Core (pa_core) under the row, in the top frame: TopMetal2 BASE bus (8 um)
-  at [T - 8, T] from the BASE stack over the B stacks; the n_dev npn13G2
-  below it, B bars up; B bar -> Metal2 neck (8 um) across the p-tap ring ->
-  Via2 band -> B stack (Metal3..TopMetal2, 6 x 3 um) in the bus. C bars down ->
-  Metal2 neck (12 um) across the ring -> Via2 band -> C stack (Metal3..
-  TopMetal2, 8 x 3 um) in the TopMetal2 COL bus (6 um). E bar -> Via2 array ->
-  GND band (Metal3..Metal5 over the E bars, TopMetal1 4.2 um) -> GND fingers
-  (8 um) west of each device and east of the last, to the rail; the fingers
-  between two devices cross under the COL bus on Metal3 + Metal4 only, the end
-  fingers keep Metal3..TopMetal1. Each device in its p-tap ring
-  (`kitcells.add_npn_ring_taps`: Cont rows + closed Metal1 on the PCell's
-  Activ/pSD ring), ring sides tied to the fingers by Metal2 pads.
-* GND rail across the whole width under the core, one segment per block with a
-  p+ substrate tap in each (so every block's substrate is tied to its GND metal
-  inside the block): Metal3..TopMetal2; Metal3..TopMetal1 along the core, so it
-  can sit 3 um from the COL bus (TM2.bR would want 5 um beside TopMetal2
-  wider than 5 um over 50 um); under the input row it rises to 3 um below the
-  caps (CIM1/CIM2 bottom plates drop into it on Metal5). GND pin on its west end.
-* Output (pa_load) under the rail: a TopMetal2 COL riser (10 um) from the COL
-  bus at the middle device down through a TopMetal1/TopMetal2 notch of the
-  rail (its Metal3..Metal5 pass under) to a junction: LP's lead LA comes up
-  into it (LP turned 180 deg, coil west of the riser), a strap goes east onto
-  CS's top plate; CS's bottom plate is picked up on three sides (U of
-  Metal5..TopMetal2 stacks) into a right-hand stack where LO's lead LA lands
-  (LO mirrored top-bottom, coil east), so there is no CS -> LO wire; the RFOUT
-  pin route (TopMetal2 10 um) runs from there to the east edge. LO's lead LB
-  (GND) comes up to a stack under the RFOUT route and on Metal3..Metal5 under
-  it into the rail.
-* LP's lead LB (VCC) up and west over CDEC's top plate to the VCC pin on the
-  west edge; CDEC sits west of LP, 20 um off its coil, its bottom plate up into
-  the rail (3.9 um of Metal5) with a p+ tap on that strap (pa_load's own tie).
-* Bias column (pa_bias) east of the core and below LBB's keep-out: RBB under
-  LBB's lead LA (NF straight down onto RBB's M stack), QREF in its ring, CREF;
-  CREF's bottom plate (GND) sits on the rail's Metal5 (the rail's TopMetal1 and
-  TopMetal2 are left out under it); IBIAS TopMetal2 route up CREF's east side to
-  the top edge. (If LBB's lead LA lands over the core, as in the provisional
-  design, RBB goes east of the core and NF runs above the BASE bus to it.)
-* Nothing but a spiral's own lead wires lies within 20 um of its coil (checked
-  by the generator on the flattened metal + MIM; the run fails otherwise);
-  nothing is drawn inside IND but the spiral (its cell draws PWell:block under
-  IND). A whole row is shifted east when CDEC would not fit west of LP.
+Pins: a TopMetal2 stub at the cell edge with TopMetal2.pin and a TopMetal2.text (134/25), drawn by
+pa_ab on its children's pin ports: RFIN and GND (the rail's west end) from pa_in, VCC from pa_ab_load
+on the west edge, RFOUT (pa_ab_load) on the east edge, IBIAS (pa_bias) on the top edge.
 
-Sizes: build/analysis/design.json as of this change (back-annotated, md5
-c1c52e4a...) 250.58 x 259.66 um; the hand analysis before back-annotation (md5
-9898fbc4...) 243.31 x 262.4 um (the one-line floorplan drew it 499.66 x 170.19
-um); provisional design 298.83 x 306.56 um.
+Net labels MIN, BASE, COL, N1, NF sit **inside block cells** (N1 and MIN in pa_in, BASE and NF in
+pa_bias, COL in pa_core), on the block's own TopMetal2. Seen with the kit's deep LVS on this cell: a
+label at the top level over a block's metal made that net an extra pin of the block (N1 on pa_in, NF
+on pa_bias: "No equivalent pin ... additional physical connections are made to the subcircuit
+cell"), and top-level labels on the joints made MIN/BASE/COL extra top-level pins of pa_ab (the kit's
+comparer still said match; `agrelle.signoff.lvs` rejects pins only in the layout). A flat extraction
+(klayout-pex) sees the block labels at the same places. Blocks join by overlapping TopMetal2 at their
+ports (MIN plate, BASE bus, COL bus / riser) and abutting rail segments.
+
+Sizes: current design (build/<block>/design.json as of this change, the same design as the single
+design file back-annotated from 6cf293a8589a) 247.31 x 265.27 um; provisional design
+(tests/cases/designs_provisional) 298.825 x 306.56 um. Earlier sizes: "What was run" below.
 
 ## Metals per net and current density
 
@@ -137,27 +105,28 @@ the one place where the peak is not covered: the PCell's C bar takes one row.
 
 ## routes.json
 
-One record per drawn straight wire longer than 5 um on the path from a device
-terminal to its net: net, block, terminal (`<device>.<C|B|E|P|M|PLUS|MINUS|A|B>`
-with agrelle.cell names, or `PIN.<pin>` for the RFIN/RFOUT/VCC/IBIAS pin
-routes), layer, length_um (centre line as drawn), width_um, points (centre
-line, top frame: pa_core's records are mapped out of its mirrored frame),
-plus: `carries` (every terminal whose current flows through a shared trunk
-piece; trunks nest: BASE bus pieces, the COL riser and the MIN plate up to RB's
-strip), `parallel` (same wire on several stacked metals), `share` (fraction of
-the class current it carries). Plates and buses (N1, MIN, BASE, COL, the GND
-band) are recorded as their centre-line strip between the points where the
-currents enter and leave. COL: each outer device's bus piece runs to the
-riser's device (a single-terminal record), the riser carries all three, LP's
-lead and CS's strap hang on the junction under the rail. Emitters: each device
-is booked its band piece to one finger and that finger (the first device the
-west end finger, the last the east end finger, the others the finger on their
-west side); the other adjacent finger, in parallel, is not booked, so the
-record errs high; a finger between two devices is recorded from the band top
-to the rail on Metal3 + Metal4 (its 2.9 um of four metals below the band top is
-under the 5 um limit). Not recorded: wires of 5 um or less (B and C necks,
-4.5 um; the cap bottom-plate drops to the rail; CB's bottom plate into the
-BASE stack), the GND rail, the CS pick-up U, via stacks.
+One record per drawn straight wire longer than 5 um on the path from a device terminal to its net:
+net, block (the block that drew it), terminal (`<device>.<C|B|E|P|M|PLUS|MINUS|A|B>` with the
+circuit's device names, or `PIN.<pin>` for the RFIN/RFOUT/VCC/IBIAS pin routes), layer, length_um
+(centre line as drawn), width_um, points (centre line, in the frame of the cell the file is written
+for: pa_ab's for build/pa_ab/layout/routes.json; each child keeps its records in its own frame and
+pa_ab maps them, pa_core's out of its mirrored instance), plus: `carries` (every terminal whose
+current flows through a shared trunk piece; trunks nest: BASE bus pieces, the COL riser and the MIN
+plate up to RB's strip), `parallel` (same wire on several stacked metals; ids renumbered over the
+children in drawing order), `share` (fraction of the class current it carries). A trunk that ends on
+a port is booked to the neighbour's terminals the port names (pa_in's MIN stretch to CB.PLUS, RB.P;
+pa_ab_load's riser to Q2.C carrying Q1..Q3.C); drawn alone, a block books it to its pin (PIN.MIN,
+PIN.COL). Plates and buses (N1, MIN, BASE, COL, the GND band) are recorded as their centre-line strip
+between the points where the currents enter and leave. COL: each outer device's bus piece runs to
+the riser's device (a single-terminal record), the riser carries all three, LP's lead and CS's strap
+hang on the junction under the rail. Emitters: each device is booked its band piece to one finger
+and that finger (the first device the west end finger, the last the east end finger, the others the
+finger on their west side); the other adjacent finger, in parallel, is not booked, so the record errs
+high; a finger between two devices is recorded from the band top to the rail on Metal3 + Metal4 (its
+2.9 um of four metals below the band top is under the 5 um limit). Not recorded: wires of 5 um or
+less (B and C necks, 4.5 um; the cap bottom-plate drops to the rail; CB's bottom plate into the BASE
+stack), the GND rail, the CS pick-up U, via stacks. Current classes: each block's layout.py (CLASSES,
+PIN_CLASSES); the check (widths against peak current, nets against the circuit): agrelle.layout.routes.
 
 ## Parasitics (klayout-pex 2.5D CC + routes; typ; same design.json)
 
@@ -189,11 +158,44 @@ Pre-layout (same design): S11 -39.3 dB, S21 9.48 dB. What is left is spread
 mostly for S11 because the pi match is narrow). About 10 fF each of BASE and
 COL is the npn13G2 PCell's own metal (B/C bars beside the grounded E bar) and
 cannot be laid out away. CDC's and CB's bottom plates (Metal5, about 3.4 fF to
-the substrate each) are N1 and BASE because agrelle.cell names RFIN and MIN as
-their first (top-plate) nets; not changed here (agrelle.cell is not this
-layout's file).
+the substrate each) are N1 and BASE because the circuit (then agrelle.cell, now
+blocks/pa_in/topology.py and blocks/pa_bias/topology.py) names RFIN and MIN as
+their first (top-plate) nets; not changed here.
 
-## What was run (KLayout 0.30.8, kit as installed, --mp=3, shared 8-core machine)
+## What was run for the per-block generators (2026-12-17; KLayout 0.30.8, kit as installed, shared machine)
+
+* Same geometry as the whole-cell generator: the reference layout drawn by `agrelle/layout/pa.py`
+  (commit bcc5bd9) from the single design file of the current design, against
+  `python -m agrelle.layout --block pa_ab` from build/<block>/design.json (the same design split per
+  block). Both flattened, XOR of every layer/datatype (37): empty; also per block instance (each
+  block's shapes flattened into the top frame: empty on every layer); every text (77: pins, net
+  labels, IND labels) at the same place; cell names the same but pa_load -> pa_ab_load (and its
+  spiral cells); routes.json the same 55 records as a multiset (`block` pa_ab_load for pa_load);
+  layout.json's facts (blocks, spirals, devices, core fingers/stacks/band, bias column, CS pick-up,
+  net labels, pins, size, bbox, y_* lines, currents) equal. The same comparison on the provisional
+  design (the old generator from commit bcc5bd9's tree with its tests/cases/design_provisional.json,
+  the new one with tests/cases/designs_provisional): equal on all of it (58 records); its per-layer
+  digests are in tests/test_layout_pa.py (test_geometry_is_the_whole_cell_generators).
+* Sign-off of the new pa_ab (current design) through `python -m agrelle.signoff.cli`: ring rule 4
+  npn13G2, no violation (Q1, Q2, Q3, QREF); LVS against `agrelle.circuit.netlist(agrelle.blocks.circuits("pa_ab",
+  records), "pa_ab", "lvs")` written to a run folder: match, 5 circuits, "Congratulations! Netlists
+  match", 7.7 s; DRC --mp 2, every default table, no density: clean, 0 items in 862 rule categories,
+  38 tables (83 s and 112 s in two runs with --mp 2).
+* Planted faults of the layout (patches in the owning block's faults/, applied with `git apply` on a
+  copy of the repository, drawn, checked): lvs_short (pa_core) LVS fails, pa_core "Net COL is not
+  matching", log "Netlists don't match"; lvs_open (pa_in) LVS fails in pa_in (N1), "Netlists don't
+  match"; drc_spacing (pa_core) DRC fails, TM1.b: 3 (one per device); ring_deleted (pa_core) ring rule
+  fails for Q2 only (no Cont on its four sides, Metal1 not closed, ring not on GND).
+* Each child drawn alone (current and provisional design): drawn, self-checks pass. DRC, LVS and the
+  ring rule were not run on the children alone.
+* `python -m agrelle.layout` without --block (every block listing the layout step: all five) drew
+  each; the sign-off command's could-not-run cases (no layout, unknown block, a block without the
+  step, the wrong kit, an unreadable file) each gave exit 2 with the message.
+* Tests: tests/test_layout_pa.py, test_layout_blocks.py, test_layout_ports.py,
+  test_layout_kitcells.py (MOS PCells nmos/pmos drawn under klayout -zz and their terminals read; no
+  block uses MOS), test_layout_signoff_cli.py.
+
+## Earlier runs, with the whole-cell generator agrelle/layout/pa.py (KLayout 0.30.8, --mp=3)
 
 This floorplan, three designs (`python -m agrelle.layout.pa --design <json> --out <dir> --signoff`,
 exit 0 each; out dirs: build/layout_h6 for build/analysis/design.json, scratch folders for the others):
@@ -220,28 +222,13 @@ direction, 0.25 um from the PCell's E bar. TM1.b: in the provisional design the
 bias column came within 0.7 um of the core's rail end; the column now keeps
 GAP from it. LVS problems hit: the N1/NF/MIN/BASE/COL label placement above.
 
-## Fault hooks (for planting faults; lines of agrelle/layout/pa.py as delivered)
 
-Run on scratch copies under /tmp with build/analysis/design.json (md5
-c1c52e4a; not in the product); patches written as unified diffs against this
-file:
+## Planted faults in the layout
 
-* Ring: line 697 `kc.add_npn_ring_taps(c, p)    # Q<i>: ...` in the core's
-  device loop (unchanged text; the old tests/faults/ring_deleted.patch still
-  applies with an offset): with `if i != 1:` the ring rule fails for Q2 (no
-  Cont on 4 sides, Metal1 not closed, ring not on GND). Line 852
-  `self.ring_qref = kc.add_npn_ring_taps(c, qp)` is QREF's (not re-tested here).
-* Spacing: line 692 `band_top = y_dev + 2.9` (unchanged text; pa_core's own
-  frame, where the C stacks are above the band): the band's TopMetal1 is 1.70
-  um below each C stack's TopMetal1 (TM1.b 1.64 um). With `y_dev + 2.97`: DRC
-  TM1.b, 3 items (one per device).
-* Short: after line 798 (the COL bus,
-  `geom.rect(c, "TopMetal2", dbox(col_stacks[0].left, col_bot, col_stacks[-1].right, col_top))`),
-  add `geom.rect(c, "TopMetal2", dbox(col_stacks[0].left, T + W_BASE - 1.0, col_stacks[0].left + 3.0, col_bot + 1.0))`:
-  BASE bus to COL bus across the first device in pa_core: LVS mismatch (pa_core).
-  (The old anchor `geom.via_stack(c, bst, "Metal2", "TopMetal2")` is gone: the
-  BASE stack is now in pa_bias.)
-* Open: delete line 608 (`w.seg(c, B, "N1", "TopMetal2", la[0], la[1] + 1.0,
-  la[0], yl, la[2], "LIM.A", lead_of="LIM")`, unchanged text, LIM's lead LA
-  down to the N1 plate): LVS mismatch (pa_in: net N1); the pytest
-  `test_routes_are_drawn_and_sane` also fails (LIM.A not routed).
+Patches against the block generators, in the owning block's folder, each with first lines saying it
+is a deliberate test bug and what it does: blocks/pa_core/faults/lvs_short.patch (a TopMetal2 strip
+from the BASE bus across the first device to the COL bus in pa_core: BASE shorted to COL),
+blocks/pa_in/faults/lvs_open.patch (LIM's lead-LA wire down to the N1 plate left out),
+blocks/pa_core/faults/drc_spacing.patch (`band_top = y_dev + 2.9` -> `2.97`: the GND band's TopMetal1
+1.63 um from the C stacks, TM1.b 1.64 um), blocks/pa_core/faults/ring_deleted.patch (no ring taps
+around the second output device, Q2). Results: "What was run".

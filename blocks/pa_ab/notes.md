@@ -7,7 +7,7 @@ RB = 7 ohm, CB = 1000 fF, RBB = 195 ohm, LBB = 500 pH) and a 1 pF input DC block
 had |S11| > 1 from about 5 to 10 GHz and Rollett K down to -4.0 near 5.5 GHz: the collector's
 load is inductive below 28 GHz (LP to the AC-grounded supply), which through the base-collector
 capacitance gives the base a negative resistance. Each line below is one run of
-`agrelle.analysis` with the named values changed (the pi match re-solved each time) followed
+the hand analysis (then `agrelle.analysis`, now blocks/pa_ab/analysis.py) with the named values changed (the pi match re-solved each time) followed
 by `agrelle.benches.sparam` at typ. Columns: RB ohm, CB fF, RBB ohm, LBB pH, CDC fF,
 Icq/Ipk -> S21 at 28 GHz, least K over 1-100 GHz (at GHz).
 
@@ -34,7 +34,7 @@ The issue's class-AB load (shunt spiral LP to VCC and a series cap_cmim to RFOUT
 50 ohm down to Ropt (about 25 ohm): a series reactance ahead of 50 ohm only lowers the
 conductance the collector sees. A second shunt spiral LO at RFOUT with the series CS forms a
 high-pass L-section down to Ropt; LP resonates the device output capacitance alone. See
-agrelle/analysis.py solve_output().
+blocks/pa_ab_load/analysis.py solve_output().
 
 ## Back-annotation (run on 2026-12-17)
 
@@ -42,7 +42,7 @@ The first layout cost the stage 5.4 dB of gain and took S11 to -2.3 dB after ext
 bus on Metal2 and long RF lines; the floorplan was then reworked: blocks/pa_ab/layout.md). With the
 reworked floorplan and the schematic's own values the post-layout figures at typ were S11 -10.0 dB,
 S21 8.1 dB. The analysis then re-solved the load and the match on the schematic annotated with that
-layout's parasitics (agrelle/analysis.py backannotate; README, "Back-annotation"):
+layout's parasitics (blocks/pa_ab/analysis.py backannotate_design with agrelle/backannotate.py; README, "Back-annotation"):
 
 - load (LP, CS, LO) for Ropt at the device terminals;
 - match (CIM1, LIM, CIM2) for the greatest annotated S21 at typ with every |S11| at or under -10.5 dB on
