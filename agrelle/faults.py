@@ -83,24 +83,49 @@ def _cmd(check: str, top: str) -> list[list[str]]:
     raise ValueError(check)
 
 
+def verdict(check: str, top: str, rc: int, stdout: str, says: str = "") -> int:
+    """The check's own verdict from its exit code and what it printed: 0 pass, 1 fail, 2 could not run.
+    A pass or a fail counts only when the check printed its verdict line for that block (sign-off:
+    "<CHECK> of <top>: PASS|FAIL"; rows: "met: " / "NOT MET: " for every row asked); a traceback, a
+    crash or exit 2 without it is "could not run". With `says`, a failure must also name that text
+    (the DRC rule)."""
+    if check.startswith("row:"):
+        rows = [r for r in check[4:].split(",") if r]
+        lines = [l for l in stdout.splitlines() if l.startswith(("met: ", "NOT MET: "))]
+        judged = {r: [l for l in lines if f"] {r} (" in l] for r in rows}
+        if any(len(v) != 1 for v in judged.values()):
+            return 2
+        failed = any(v[0].startswith("NOT MET: ") for v in judged.values())
+        want = 1 if failed else 0
+    else:
+        head = f"{check.upper()} of {top}: "
+        lines = [l for l in stdout.splitlines() if l.startswith(head)]
+        if len(lines) != 1 or lines[0][len(head):] not in ("PASS", "FAIL"):
+            return 2
+        want = 1 if lines[0].endswith("FAIL") else 0
+    if rc != want:
+        return 2
+    if want == 1 and says and says not in stdout:
+        return 2
+    return want
+
+
 def run_check(copy: Path, check: str, log, says: str = "", top: str = "") -> int:
-    """0 pass, 1 fail, 2 could not run (a step before the check failed or crashed). With `says`, a
-    failure counts only when the check's output names it (else 2: failed for another reason)."""
+    """0 pass, 1 fail, 2 could not run (a step before the check failed or crashed, or the check did not
+    print its own verdict: see verdict())."""
     env = dict(os.environ, PDK="ihp-sg13g2", AGRELLE_BUILD=str(copy / "build"))
     steps = _cmd(check, top)
     for i, c in enumerate(steps):
         p = subprocess.run(c, cwd=copy, env=env, capture_output=True, text=True, timeout=3600)
         log.write(f"$ {' '.join(c[1:])}\n(exit {p.returncode})\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}\n")
-        last = i == len(steps) - 1
-        if not last and p.returncode != 0:
-            return 2
-        if last:
-            if p.returncode == 1 and says and says not in p.stdout:
-                log.write(f"the check failed without naming {says!r}\n")
+        if i < len(steps) - 1:
+            if p.returncode != 0:
                 return 2
-            if p.returncode in (0, 1):
-                return p.returncode
-            return 2
+            continue
+        v = verdict(check, top, p.returncode, p.stdout, says)
+        if v == 2:
+            log.write("the check did not print its own verdict (or not the one its exit code says): could not run\n")
+        return v
     return 2
 
 

@@ -275,8 +275,7 @@ def main(argv=None) -> int:
         if a.step == "figures":
             print(merge())
             return 0
-        step = {"analysis": "analysis", "netlist": "netlist", "sim": "sim", "post": "post"}[a.step]
-        for b in blocks.select(step, a.block):
+        for b in blocks.select(a.step, a.block):
             if a.step == "analysis":
                 analysis(b)
             elif a.step == "netlist":

@@ -24,14 +24,13 @@ table (agrelle.devices); nothing here names a block or a device.
 from __future__ import annotations
 
 import json
-import math
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import blocks, circuit, devices, passives
-from .paths import BUILD, run_dir
+from .paths import BUILD
 
 F0 = passives.F0
 

@@ -92,7 +92,7 @@ def test_real_kit_report_with_violations(tmp_path):
     """Real run_drc.py output (tests/fixtures/signoff/drc_fail_m1)."""
     src = FIXTURES / "drc_fail_m1"
     if not src.is_dir():
-        pytest.skip("real DRC fixture not stored")
+        pytest.fail("real DRC fixture tests/fixtures/signoff/drc_fail_m1 missing")
     r = drc.parse(stage(src, tmp_path / "real"), "drc_fail")
     assert not r.clean
     assert r.counts == {"M1.a": 1, "M1.b": 1}

@@ -119,3 +119,21 @@ def test_a_step_that_cannot_run_exits_2(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "BUILD", tmp_path)
     assert flow.main(["figures"]) == 2                # no figure files: cannot run, never a pass
     assert flow.main(["sim", "--block", "nokit_block"]) == 2
+
+
+@pytest.mark.parametrize("check,rc,out,says,want", [
+    ("lvs", 1, "LVS of pa_ab: FAIL\n", "", 1),
+    ("lvs", 0, "LVS of pa_ab: PASS\n", "", 0),
+    ("lvs", 1, "Traceback (most recent call last):\n  ...\nKeyError: 'x'\n", "", 2),   # a crash is not a catch
+    ("lvs", 2, "", "", 2),
+    ("lvs", 1, "LVS of pa_ab: PASS\n", "", 2),             # exit code and verdict disagree
+    ("lvs", 1, "LVS of pa_in: FAIL\n", "", 2),             # another block's verdict
+    ("drc", 1, "DRC of pa_ab: FAIL\nTM1.b: 3\n", "TM1.b", 1),
+    ("drc", 1, "DRC of pa_ab: FAIL\nM1.a: 1\n", "TM1.b", 2),   # failed for another rule
+    ("row:op1db", 1, "NOT MET: [binding] op1db (pa_ab, pre): ...\n", "", 1),
+    ("row:op1db", 0, "met: [binding] op1db (pa_ab, pre): ...\n", "", 0),
+    ("row:op1db,k", 1, "NOT MET: [binding] op1db (pa_ab, pre): ...\n", "", 2),   # row k not judged
+    ("row:k", 1, "", "", 2),
+])
+def test_fault_counts_only_on_the_checks_own_verdict(check, rc, out, says, want):
+    assert faults.verdict(check, "pa_ab", rc, out, says) == want

@@ -87,7 +87,7 @@ REAL = [("lvs_probe_match", True, None),
 def test_real_kit_outputs(name, ok, msg, tmp_path):
     src = FIXTURES / name
     if not src.is_dir():
-        pytest.skip(f"no real LVS fixture {name} stored")
+        pytest.fail(f"real LVS fixture tests/fixtures/signoff/{name} missing")
     r = lvs.parse(stage(src, tmp_path / name), "kit_probe", "kit_probe")
     assert r.match is ok, r.summary()
     if msg:

@@ -312,7 +312,7 @@ def analyse(run: Path) -> tuple[dict, list, list]:
             rec("Device output capacitance Cout = Im(Y22)/omega", cb["cout"] * 1e15, "fF", "pa_core"),
             rec("Zin at the match output, real part", zin.real, "ohm"),
             rec("Zin at the match output, imaginary part", zin.imag, "ohm")]
-    for blk, _, dv, _m in [(n, b, dv, None) for n, b, dv in circuit.devices_flat(circuits, NAME)]:
+    for blk, _, dv in circuit.devices_flat(circuits, NAME):
         if dv.kind != "spiral":
             continue
         sp = Spiral.from_coil(dv.size)

@@ -156,3 +156,4 @@ The unmet list that CI prints (python -m agrelle.check) holds every row above no
 - [not built] ci.sdc: Test comparing SDC, derates and corner-RC pairs of synthesised logic with the specification -- no logic is synthesised yet (sequencer comes later); the limits and corners part is tests/test_spec_table.py
 - [not built] tile.pads: Pads, finished tile, density and fill -- no finished tile yet; density and fill are run only on a finished tile
 - [not built] find.cbar_via1: Layout find: the npn13G2 PCell's collector bar takes one row of 45 Via1 per device, 18 mA by the SG13G2 Process Specification section 2.15 figure (0.4 mA per cut), under the 23.3 mA peak collector current per device at full drive (it meets the 8.3 mA DC) -- a wider collector pick-up on the device itself is not drawn yet; blocks/pa_ab/layout.md has the current table
+- [not built] find.power_convergence: Large-signal figures (gain_ss, OP1dB, PAE, Psat, Vce peak) are not shown to come from a converged run: the power bench runs ngspice's transient at the default RELTOL 1e-3 with 15 settling periods; with RELTOL 1e-4 and 75 settling periods pa_ab's pre-extraction OP1dB was reported at 12.2 / 9.5 / 14.2 dBm (typ / slow / fast) against 12.87 / 10.91 / 14.56 in the datasheet (issue 6, not run here) -- the convergence test (tighter tolerance, longer settling, half the time step) is issue 6's work; until then the datasheet's large-signal figures do not count as converged
