@@ -9,7 +9,9 @@ item of the brief not yet built (spec/items.json). Each figure is judged by agre
 
 Exit codes of `python -m agrelle.check`: 0 when no gate fails (the unmet list may
 still hold rows: that blocks a release, not CI), 1 when a binding row recorded as
-once met is now missed or unmeasured, 2 when the input cannot be read.
+once met is now missed or unmeasured, or when a row whose bench is built has no figure at a corner or
+view it is checked at ("not built" is only for a row whose bench does not exist), 2 when the input
+cannot be read. A large-signal figure whose run did not converge is never met.
 """
 from __future__ import annotations
 
@@ -53,28 +55,37 @@ class RowVerdict:
     row: spec.Row
     view: str
     block: str
-    status: str                      # met | missed | not built | incomplete
+    status: str                      # met | missed | not built | no figure | incomplete
     failing: list[str] = field(default_factory=list)   # corners (with term) that fail
     missing: list[str] = field(default_factory=list)   # required corners with no figure
     worst: dict = field(default_factory=dict)          # term -> (corner, value)
     best: dict = field(default_factory=dict)
+    required: list[str] = field(default_factory=list)  # the corners the view is checked at
+    decimals: int | None = None      # printed decimals of a large-signal figure (its convergence limit)
 
     def line(self) -> str:
         r = self.row
         unit = f" {r.unit}" if r.unit else ""
         lim = f"{r.sense} {r.limit:g}{unit}" + (f" ({r.limit_text})" if r.limit_text else "")
         who = f"{self.block}, {self.view}" if self.block else self.view
+        every = [c["name"] for c in spec.corners()]
+        if self.required and set(self.required) != set(every):
+            who += f", {'/'.join(self.required)} only"
         head = f"[{r.klass}] {r.id} ({who}): {r.quantity} {lim}"
         if self.status == "not built":
             if not self.block:
                 return f"{head}: NOT BUILT (no block is held against it yet; bench {r.bench})"
             return f"{head}: NOT BUILT (no bench yet: {r.bench})"
+        if self.status == "no figure":
+            return (f"{head}: NO FIGURE: bench {r.bench} is built but gave no figure at "
+                    f"{', '.join(self.missing)} ({self.view}); a bench that ran without its figure fails")
         parts = []
+        fmt = (lambda x: f"{x:.{self.decimals}f}") if self.decimals is not None else (lambda x: f"{x:.4g}")
         for t in r.judge_terms():
             if t.name in self.worst:
                 wc, wv = self.worst[t.name]
                 bc, bv = self.best[t.name]
-                parts.append(f"{t.name}: worst {wv:.4g} at {wc}, best {bv:.4g} at {bc}")
+                parts.append(f"{t.name}: worst {fmt(wv)} at {wc}, best {fmt(bv)} at {bc}")
         s = f"{head}: {self.status.upper()}; " + "; ".join(parts)
         if self.failing:
             s += "; fails at " + ", ".join(self.failing)
@@ -113,13 +124,20 @@ def judge_row(r: spec.Row, view: str, figures: list[dict], required: list[str], 
     recs = [f for f in figures if f.get("row") == r.id and f["view"] == view
             and (not block or f.get("block") == block)]
     if not recs:
-        return RowVerdict(r, view, block, "not built")
+        if bench_built(r.bench):
+            v = RowVerdict(r, view, block, "no figure", required=list(required))
+            v.missing = list(required)
+            return v
+        return RowVerdict(r, view, block, "not built", required=list(required))
     seen = {}
     for f in recs:
         if f["corner"] in seen:
             raise CheckInputError(f"two figures for row {r.id} at {f['corner']} ({block or '-'}, {view})")
         seen[f["corner"]] = f
-    v = RowVerdict(r, view, block, "met")
+    v = RowVerdict(r, view, block, "met", required=list(required))
+    lims = {f["moves"]["limit"] for f in recs if isinstance(f.get("moves"), dict) and "limit" in f["moves"]}
+    if lims:
+        v.decimals = verdict.decimals_for(min(lims))
     v.missing = [c for c in required if c not in seen]
     fails = {c: dict(verdict.failing_terms(f, r)) for c, f in seen.items()}
     for t in r.judge_terms():
@@ -129,12 +147,22 @@ def judge_row(r: spec.Row, view: str, figures: list[dict], required: list[str], 
         for c, _ in vals:
             if t.name in fails[c]:
                 x = fails[c][t.name]
-                v.failing.append(f"{c}" + ("" if t.name == "value" else f" ({t.name}={x:.4g})"))
+                if not verdict.converged(seen[c]):
+                    v.failing.append(f"{c} (not converged" + ("" if t.name == "value" else f", {t.name}")
+                                     + ")")
+                else:
+                    v.failing.append(f"{c}" + ("" if t.name == "value" else f" ({t.name}={x:.4g})"))
     if v.failing:
         v.status = "missed"
     elif v.missing:
         v.status = "incomplete"
     return v
+
+
+def bench_built(name: str) -> bool:
+    """True when the named bench exists (agrelle.flow.BENCHES)."""
+    from .flow import BENCHES
+    return name in BENCHES
 
 
 def holders() -> dict[str, list[str]]:
@@ -239,6 +267,7 @@ def main(argv=None) -> int:
     for v in verdicts:
         print(("  ok   " if v.status == "met" else "  --   ") + v.line())
     reg = regressions(verdicts, met_once)
+    nofig = [v for v in verdicts if v.block and v.status in ("no figure", "incomplete")]
     lines = unmet_lines(verdicts, items)
     na = [it for it in items if it["status"] == "not applicable"]
     print(f"\n== UNMET LIST ({len(lines)} items; no release while it holds one)")
@@ -248,13 +277,20 @@ def main(argv=None) -> int:
         print("\n== Not applicable to this design (with reason)")
         for it in na:
             print(f"  - {it['id']}: {it['what']} -- {it['why']}")
+    bad = 0
+    if nofig:
+        print("\n== ROWS WHOSE BENCH IS BUILT BUT GAVE NO FIGURE AT A CHECKED CORNER OR VIEW (CI fails)")
+        for v in nofig:
+            print("  - " + v.line())
+        bad = 1
     if reg:
         print("\n== BINDING ROWS ONCE MET, NOW MISSED (CI fails)")
         for l in reg:
             print("  - " + l)
-        return 1
-    return 0
+        bad = 1
+    return bad
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli as _cli
+    sys.exit(_cli.guarded("SPEC CHECK", main))

@@ -212,3 +212,67 @@ def instance(inst_name: str, subckt: str, nodes: dict, text: str) -> str:
         raise CircuitError(f"{inst_name} of {subckt}: the subcircuit line has pins {pins}; "
                            f"no node given for {missing}, nodes given for pins it lacks: {extra}")
     return f"{inst_name} {' '.join(low[p.lower()] for p in pins)} {subckt}"
+
+
+def _subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """name (lower) -> (pins, instance lines as token lists) of every .subckt in `text`."""
+    out, cur = {}, None
+    for line in _CONT.sub(" ", text).splitlines():
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = t[1].lower()
+            out[cur] = ([x for x in t[2:] if "=" not in x], [])
+        elif k == ".ends":
+            cur = None
+        elif cur is not None and k[0] == "x":
+            out[cur][1].append([x for x in t if "=" not in x])
+    return out
+
+
+def device_nodes(text: str, top: str, names: list[str], kind: str, pin_nodes: dict) -> dict[str, tuple]:
+    """The terminal nodes of the `kind` devices (a subcircuit model such as npn13G2, not defined in
+    `text`) whose instance name is X<name> or X<letter>_<name> (the post-layout netlist's names) for a
+    name in `names`, anywhere under subcircuit `top` of `text`, as the bench sees them: a pin of `top`
+    becomes pin_nodes[pin]; a node inside is x1.<path>.<node> in ngspice's vector naming (lower case).
+    Returns {instance path: (node, node, ...)} in the device's terminal order; raises CircuitError
+    unless every name is found exactly once."""
+    subs = _subckts(text)
+    if top.lower() not in subs:
+        raise CircuitError(f"no .subckt {top} in the text")
+    want = {n.lower() for n in names}
+    pat = re.compile(r"^x(?:[a-z]_)?(.+)$")
+    found: dict[str, tuple] = {}
+    hits: dict[str, int] = {n: 0 for n in want}
+    low_pins = {k.lower(): v for k, v in pin_nodes.items()}
+
+    def walk(sub: str, path: str, nodemap: dict):
+        pins, insts = subs[sub]
+        def node(n):
+            n = n.lower()
+            if n in nodemap:
+                return nodemap[n]
+            return "0" if n in ("0", "gnd!") else f"{path}.{n}"
+        for t in insts:
+            model = t[-1].lower()
+            name = t[0].lower()
+            if model in subs:
+                child_pins = subs[model][0]
+                if len(child_pins) != len(t) - 2:
+                    raise CircuitError(f"{path}.{name}: {len(t) - 2} nodes for {model}'s {len(child_pins)} pins")
+                walk(model, f"{path}.{name}", {p.lower(): node(n) for p, n in zip(child_pins, t[1:-1])})
+            elif model == kind.lower():
+                m = pat.match(name)
+                for cand in ((name[1:],) + ((m.group(1),) if m else ())):
+                    if cand in want:
+                        hits[cand] += 1
+                        found[f"{path}.{name}"] = tuple(node(n) for n in t[1:-1])
+                        break
+    walk(top.lower(), "x1", {p.lower(): low_pins[p.lower()] for p in subs[top.lower()][0]
+                              if p.lower() in low_pins})
+    bad = {n: c for n, c in hits.items() if c != 1}
+    if bad:
+        raise CircuitError(f"{kind} devices {sorted(names)} under {top}: found {bad} times (need once each)")
+    return found

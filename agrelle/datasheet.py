@@ -17,6 +17,30 @@ DOCS = REPO / "docs"
 REL_TOL = 2e-3     # figures are kept to 4 significant digits; this allows the last digit to move by 2
 ABS_TOL = 1e-9
 
+# SG13G2 Process Specification, section 3.1 (npn13g2): BVCEO min 1.4 V. The peak collector-emitter voltage
+# is printed against it for information (the row is held against BVCBO; see the table's limit_why).
+BVCEO_MIN = 1.4
+
+CONVERGENCE_TEXT = (
+    "Large-signal figures (power bench, transient at 28 GHz): each point runs with RELTOL 1e-4 and a time-step "
+    "cap of T/128 and is settled by a stop rule (two successive 5-period windows agree within 0.02 dB in Pout "
+    "and 0.5 % in PDC; runs of 40 periods, doubled up to a cap of 160; past the cap the point fails). The points "
+    "each figure is read from are run again with RELTOL ten times tighter and twice the periods, and with half "
+    "the time-step cap; a figure that either re-run moves by more than 0.05 dB (0.5 PAE points, 0.05 V) is NOT "
+    "CONVERGED and never meets its row, and every row is judged on the worse of the figure at the step and at "
+    "half of it. Figures are printed to a precision coarser than that limit; rows are judged on the unrounded "
+    "value, so a figure printed at its limit (9.0 dB against 9 dB) may miss it. Why the step moves them: "
+    "the kit's npn13G2 (VBIC, ngspice 45) gives results that move further the smaller the time step once the "
+    "base-collector junction is forward-biased (saturation). Run here on one npn13G2 (Nx=8, 28 GHz, driven into "
+    "saturation), a step cap of T/200, T/800, T/3200, T/12800 gave 12.03, 12.01, 11.96, 11.87 dBm; with a copy of "
+    "the model in which the epi-charge factor qco (1e-18 in the kit) is 0 the same runs gave 12.04, 12.02, 12.00, "
+    "12.00 dBm, and self-heating off did not remove it; scaling qco by 4 at a fixed step moved the result as "
+    "much as dividing the step by 4 did. Read in the public ngspice source (vbicload.c, the Qbcx charge's matrix "
+    "stamp): the right-hand side gets the integrated current but not the -gbcx Vbcx term that the neighbouring "
+    "stamps carry, which leaves a spurious base-collector conductance of about 2 C_bcx/h (trapezoidal rule) that "
+    "grows as the step h shrinks. This reading is not confirmed by a rebuilt ngspice. The qco = 0 copy served the "
+    "diagnosis only; every figure here is from the kit's model as issued.")
+
 VIEW_TEXT = {
     "analysis": "hand analysis (simulated device facts, before any schematic)",
     "pre": "pre-extraction: xschem schematic netlist",
@@ -57,6 +81,26 @@ def _fmt(v) -> str:
     return f"{v:.4g}" if isinstance(v, (int, float)) else str(v)
 
 
+decimals_for = verdict.decimals_for
+
+
+def value_text(f: dict) -> str:
+    """A record's value as printed: k's terms; a large-signal figure at the precision its convergence
+    limit allows, with the step it was taken with, its value at half the step and with the tighter
+    tolerance, and whether it converged (the judged value is the worse of step and half step)."""
+    if f.get("terms"):
+        return ", ".join(f"{k} {_fmt(v)}" for k, v in f["terms"].items())
+    if "moves" not in f:
+        return f"{_fmt(f['value'])} {f['unit']}".strip()
+    d = decimals_for(f["moves"]["limit"])
+    u = f" {f['unit']}" if f["unit"] else ""
+    n = f["numerics"]
+    conv = "converged" if f.get("converged") else "NOT CONVERGED"
+    return (f"{f['value']:.{d}f}{u} (worse of: step {n['step']} {f['at_step']:.{d + 1}f}, half step "
+            f"{f['at_half_step']:.{d + 1}f}; RELTOL/10 and 2x periods {f['at_tighter_tolerance']:.{d + 1}f}; "
+            f"limit of a move {f['moves']['limit']:g}; {conv})")
+
+
 def render(figs: list[dict]) -> str:
     verdicts = check.judge_all(figs)
     items = check.load_items()
@@ -68,6 +112,12 @@ def render(figs: list[dict]) -> str:
          "Corners: " + "; ".join(f"{c['name']}: {c['hbt']}, {c['res']}, {c['cap']}, {c['mos']}, {c['temp_c']} C, "
                                   f"VCC x {c['vcc_scale']}" for c in spec.corners()), "",
          "Views: " + "; ".join(f"**{k}** = {v}" for k, v in VIEW_TEXT.items()), "",
+         "Corners each view was run at: " + "; ".join(
+             f"**{k}**: {', '.join(v['required_corners'])}" + ("" if len(v["required_corners"]) == 3 else
+                                                               " only (the other corners are not run: on the "
+                                                               "unmet list as not built)")
+             for k, v in spec.load_table()["views"].items()) + "; **analysis**: typ only (hand analysis).", "",
+         CONVERGENCE_TEXT, "",
          "Spirals are simulated with our lumped model computed from the drawn geometry: L from a partial-inductance "
          "sum over the drawn bars (Greenhouse; the analysis also prints Mohan's current-sheet expression beside it), "
          "series R from the TopMetal2 and TopMetal1 sheet resistances of the SG13G2 Process Specification (section "
@@ -84,12 +134,10 @@ def render(figs: list[dict]) -> str:
             continue
         r = rows[f["row"]]
         lim = f"{r.sense} {r.limit:g} {r.unit}".strip() + (f" ({r.limit_text})" if r.limit_text else "")
-        ok = verdict.judge(f, r) == "meets"
-        val = f"{_fmt(f['value'])} {f['unit']}".strip()
-        if f.get("terms"):
-            val = ", ".join(f"{k} {_fmt(v)}" for k, v in f["terms"].items())
-        L.append(f"| {f['block']} | {r.id} | {r.klass} | {r.quantity} | {lim} | {f['view']} | {f['corner']} | {val} | "
-                 f"{'meets' if ok else 'MISSES'} | {f['run']} |")
+        vd = verdict.judge(f, r)
+        word = {"meets": "meets", "misses": "MISSES", "not converged": "NOT CONVERGED (never met)"}[vd]
+        L.append(f"| {f['block']} | {r.id} | {r.klass} | {r.quantity} | {lim} | {f['view']} | {f['corner']} | "
+                 f"{value_text(f)} | {word} | {f['run']} |")
     L += ["", "## Row verdicts over corners", ""]
     for v in verdicts:
         L.append(f"- {'met' if v.status == 'met' else v.status.upper()}: {v.line()}")
@@ -98,11 +146,17 @@ def render(figs: list[dict]) -> str:
     for f in figs:
         if f.get("row"):
             continue
-        L.append(f"| {f['block']} | {f.get('quantity')} | {f['view']} | {f['corner']} | {_fmt(f['value'])} {f['unit']} | "
+        L.append(f"| {f['block']} | {f.get('quantity')} | {f['view']} | {f['corner']} | {value_text(f)} | "
                  f"{f['run']} |")
     vr = spec.row("vce_peak")
     L += ["", "## Breakdown reading", "", f"The row \"{vr.text}\" is held against {vr.limit:g} V. "
-          + next(r for r in spec.load_table()["rows"] if r["id"] == "vce_peak")["limit_why"], "",
+          + next(r for r in spec.load_table()["rows"] if r["id"] == "vce_peak")["limit_why"], ""]
+    L += [f"Against BVCEO min {BVCEO_MIN:g} V (information only; it gates nothing):", ""]
+    for f in figs:
+        if f.get("row") == "vce_peak":
+            L.append(f"- {f['block']}, {f['view']}, {f['corner']}: peak {f['value']:.2f} V is "
+                     f"{'above' if f['value'] > BVCEO_MIN else 'at or below'} BVCEO min {BVCEO_MIN:g} V")
+    L += ["",
           "## Not built or not met", "",
           "The unmet list that CI prints (python -m agrelle.check) holds every row above not met at every checked "
           "corner and every item of the brief not built yet:", ""]
@@ -132,4 +186,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli as _cli
+    sys.exit(_cli.guarded("DATASHEET", main))

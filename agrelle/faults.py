@@ -111,12 +111,18 @@ def verdict(check: str, top: str, rc: int, stdout: str, says: str = "") -> int:
 
 
 def run_check(copy: Path, check: str, log, says: str = "", top: str = "") -> int:
-    """0 pass, 1 fail, 2 could not run (a step before the check failed or crashed, or the check did not
-    print its own verdict: see verdict())."""
-    env = dict(os.environ, PDK="ihp-sg13g2", AGRELLE_BUILD=str(copy / "build"))
+    """0 pass, 1 fail, 2 could not run (a step before the check failed or crashed, a time-out, or the
+    check did not print its own verdict: see verdict()). Each copy has its own HOME (copy/home): no
+    tool settings folder is shared between the parallel copies."""
+    from .paths import private_home
+    env = dict(private_home(copy), AGRELLE_BUILD=str(copy / "build"))
     steps = _cmd(check, top)
     for i, c in enumerate(steps):
-        p = subprocess.run(c, cwd=copy, env=env, capture_output=True, text=True, timeout=3600)
+        try:
+            p = subprocess.run(c, cwd=copy, env=env, capture_output=True, text=True, timeout=3600)
+        except subprocess.TimeoutExpired as e:
+            log.write(f"$ {' '.join(c[1:])}\ntimed out after {e.timeout} s: could not run\n")
+            return 2
         log.write(f"$ {' '.join(c[1:])}\n(exit {p.returncode})\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}\n")
         if i < len(steps) - 1:
             if p.returncode != 0:
@@ -130,6 +136,22 @@ def run_check(copy: Path, check: str, log, says: str = "", top: str = "") -> int
 
 
 def run_fault(f: Fault, keep: bool = False) -> dict:
+    """One planted fault on its own copy; any exception of the runner itself is "could not run"."""
+    try:
+        return _run_fault(f, keep)
+    except Exception as e:  # noqa: BLE001: a runner crash is never a caught fault
+        return {"fault": f.name, "block": f.owner, "on": f.top, "check": f.check, "expect": f.expect,
+                "why": f.why, "ok": False, "detail": f"could not run: the runner raised {type(e).__name__}: {e}"}
+
+
+def log_tail(path: str | None, n: int = 25) -> str:
+    """The last n lines of a fault's log (printed for a fault not caught or that could not run)."""
+    if not path or not Path(path).is_file():
+        return "(no log)"
+    return "\n".join(Path(path).read_text(errors="replace").splitlines()[-n:])
+
+
+def _run_fault(f: Fault, keep: bool = False) -> dict:
     patch = blocks.BLOCKS / f.owner / f.patch
     res = {"fault": f.name, "block": f.owner, "on": f.top, "check": f.check, "expect": f.expect, "why": f.why}
     if not patch.is_file():
@@ -161,9 +183,10 @@ def run_fault(f: Fault, keep: bool = False) -> dict:
     detail = f"{f.check} {word[rc]} (wanted {'failed' if want else 'passed'})"
     if others:
         detail += "; " + ", ".join(f"{c} {word[v]} (wanted passed)" for c, v in others.items())
-    res.update(ok=ok, detail=detail, log=str(tmp / "fault.log"))
+    res.update(ok=ok, detail=detail, log=str(tmp / "fault.log"), copy=str(copy))
     if ok and not keep:
         shutil.rmtree(copy, ignore_errors=True)
+        res["copy"] = None
     return res
 
 
@@ -173,11 +196,7 @@ def main(argv=None) -> int:
     ap.add_argument("--block", default=None, help="block(s) with the faults step; default: every one")
     ap.add_argument("names", nargs="*")
     a = ap.parse_args(argv)
-    try:
-        every = listed(a.block)
-    except Exception as e:
-        print(f"FAULTS CANNOT RUN: {type(e).__name__}: {e}", file=sys.stderr)
-        return 2
+    every = listed(a.block)
     names = a.names
     todo = [f for f in every if not names or f.name in names]
     if names and len({f.name for f in todo}) != len(set(names)):
@@ -188,6 +207,11 @@ def main(argv=None) -> int:
         results = list(ex.map(run_fault, todo))
     for r in results:
         print(f"{'ok  ' if r['ok'] else 'MISS'} {r['fault']} ({r['block']}, checked on {r['on']}): {r['why']} -> {r['detail']}")
+    for r in results:
+        if not r["ok"]:
+            print(f"--- {r['fault']}: not caught or could not run; copy kept at {r.get('copy')}; log tail "
+                  f"({r.get('log')}):")
+            print(log_tail(r.get("log")))
     (BUILD / "reports").mkdir(parents=True, exist_ok=True)
     (BUILD / "reports" / "faults.json").write_text(json.dumps(results, indent=1) + "\n")
     bad = [r for r in results if not r["ok"]]
@@ -196,4 +220,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli as _cli
+    sys.exit(_cli.guarded("FAULTS", main))

@@ -33,7 +33,6 @@ from .benches import Dut, power, sparam
 from .paths import BUILD, run_dir
 
 SIG = 4  # significant digits kept in figure records
-F0 = 28e9
 
 
 def _r(x: float) -> float:
@@ -77,7 +76,7 @@ def netlists(block: str, records: dict | None = None) -> dict:
     lvs = schematic.netlist(sch, out, lvs=True)
     dut = out / "dut_pre.spice"
     dut.write_text(f"* DUT for the pre-layout benches: our spiral models + xschem netlist of {block}\n"
-                   + circuit.spiral_models(cs, block, F0) + "\n" + sim.read_text())
+                   + circuit.spiral_models(cs, block, spec.conditions()["f0"]) + "\n" + sim.read_text())
     return {"sim": sim, "lvs": lvs, "dut": dut}
 
 
@@ -89,31 +88,77 @@ def _run_id(block: str, bench: str, corner: str, view: str, dut: Path) -> str:
     return f"{block}: {bench}/{view}/{corner} on DUT netlist sha256:{h} (ngspice-45)"
 
 
+def _band_text(sp: dict) -> str:
+    return f"{sp['freq'][0] / 1e9:g}-{sp['freq'][-1] / 1e9:g} GHz"
+
+
 def _sparam_figs(sp: dict) -> list[tuple]:
     """(row, value, unit, quantity, extra) of the S-parameter bench."""
+    band = _band_text(sp)
     return [
-        ("s11", sp["s11_db_f0"], "dB", "S11 at 28 GHz", {}),
-        ("k", sp["k_min"], "", "Rollett K, least over 1-100 GHz",
+        ("s11", sp["s11_db_f0"], "dB", f"S11 at {sp['f0'] / 1e9:g} GHz", {}),
+        ("k", sp["k_min"], "", f"Rollett K, least over {band}",
          {"terms": {"K_min": _r(sp["k_min"]), "delta_max": _r(sp["delta_abs_max"])},
           "at": {"K_min_GHz": _r(sp["k_min_freq"] / 1e9), "delta_max_GHz": _r(sp["delta_abs_max_freq"] / 1e9)}}),
-        (None, sp["s21_db_f0"], "dB", "S21 at 28 GHz", {}),
-        (None, sp["s22_db_f0"], "dB", "S22 at 28 GHz", {}),
-        (None, sp["mu_min"], "", "mu (Edwards-Sinsky), least over 1-100 GHz", {"at": {"GHz": _r(sp["mu_min_freq"] / 1e9)}}),
+        (None, sp["s21_db_f0"], "dB", f"S21 at {sp['f0'] / 1e9:g} GHz", {}),
+        (None, sp["s22_db_f0"], "dB", f"S22 at {sp['f0'] / 1e9:g} GHz", {}),
+        (None, sp["mu_min"], "", f"mu (Edwards-Sinsky), least over {band}", {"at": {"GHz": _r(sp["mu_min_freq"] / 1e9)}}),
     ]
+
+
+# Large-signal figures: (row, sweep key, unit, quantity, sense of "worse" when the row has none).
+_POWER = [
+    ("gain_ss", "gain_ss_db", "dB", "Small-signal gain (transducer, lowest Pin of the sweep)", ">="),
+    ("op1db", "op1db_dbm", "dBm", "OP1dB", ">="),
+    ("pae", "pae_peak_pct", "%", "Peak PAE", ">="),
+    ("psat", "psat_dbm", "dBm", "Psat (greatest Pout of a sweep driven until the output stops rising)", ">="),
+    ("vce_peak", "vce_peak_v", "V", "Peak collector-emitter voltage at the output devices' terminals, "
+                                    "greatest over the whole sweep", "<"),
+    (None, "p3db_dbm", "dBm", "P3dB (output 3 dB into compression)", ">="),
+]
+_AT = {"pae_peak_pct": "pae_peak_pin_dbm", "psat_dbm": "psat_pin_dbm", "vce_peak_v": "vce_peak_pin_dbm",
+       "op1db_dbm": "ip1db_dbm", "p3db_dbm": "ip3db_dbm"}
+
+
+def worse(a: float, b: float, sense: str) -> float:
+    """The less favourable of two values for a row of this sense: the least for >=/>, the greatest for
+    <=/<."""
+    if sense in (">=", ">"):
+        return min(a, b)
+    if sense in ("<=", "<"):
+        return max(a, b)
+    raise ValueError(f"unknown sense {sense!r}")
 
 
 def _power_figs(pw: dict) -> list[tuple]:
-    return [
-        ("gain_ss", pw["gain_ss_db"], "dB", "Small-signal gain (transducer, lowest Pin of the sweep)", {}),
-        ("op1db", pw["op1db_dbm"], "dBm", "OP1dB", {}),
-        ("pae", pw["pae_peak_pct"], "%", "Peak PAE", {"at": {"Pin_dBm": pw["pae_peak_pin_dbm"]}}),
-        ("psat", pw["psat_dbm"], "dBm", "Psat (greatest Pout of the sweep)",
-         {"at": {"Pin_dBm": pw["psat_pin_dbm"], "top_Pin_dBm": pw["pin_top_dbm"]}}),
-        ("vce_peak", pw["vce_peak_v"], "V", "Peak collector-emitter voltage over the sweep",
-         {"at": {"Pin_dBm": pw["vce_peak_pin_dbm"]}}),
+    """Each large-signal figure is judged on the worse of its value at the sweep's time step and at half
+    of it (the convergence re-run of the points it is read from); it carries both, the run with the
+    tolerance ten times tighter, the moves and whether it converged (a figure that did not is never
+    met: agrelle.verdict)."""
+    conv = pw["convergence"]
+    num = pw["numerics"]
+    out = []
+    for row, key, unit, quantity, sense0 in _POWER:
+        sense = spec.row(row).sense if row else sense0
+        base = pw[key]
+        half = conv["half_step"]["figures"][key]
+        tight = conv["tight"]["figures"][key]
+        lim = conv["limits"][key]
+        extra = {
+            "numerics": {"reltol": num.reltol, "step": f"T/{num.steps_per_period}",
+                         "settling": pw["numerics_text"], "sweep_stop": pw["stop_rule"]},
+            "at_step": _r(base), "at_half_step": _r(half), "at_tighter_tolerance": _r(tight),
+            "moves": {"half_step": _r(half - base), "tighter_tolerance": _r(tight - base), "limit": lim},
+            "converged": bool(conv["converged"][key]),
+        }
+        if key in _AT:
+            extra["at"] = {"Pin_dBm": _r(pw[_AT[key]])}
+        out.append((row, worse(base, half, sense), unit, quantity, extra))
+    out += [
         (None, pw["ip1db_dbm"], "dBm", "IP1dB", {}),
         (None, pw["table"][0]["pdc_w"] * 1e3, "mW", "PDC at the lowest Pin (all supplies)", {}),
     ]
+    return out
 
 
 def _supplies(block: str, bench: dict, rec) -> dict:
@@ -127,12 +172,28 @@ def _supplies(block: str, bench: dict, rec) -> dict:
 
 
 def _run_sparam(dut: Dut, corner: str, sup: dict, probes: dict, tag: str) -> dict:
-    return sparam.run_sparam(dut, corner, vcc=sup["vcc"], ibias=sup["ibias"], tag=tag)
+    cond = spec.conditions()
+    lo, hi = cond["k_band"]
+    return sparam.run_sparam(dut, corner, vcc=sup["vcc"], ibias=sup["ibias"], tag=tag, f0=cond["f0"],
+                             f_start=lo, f_stop=hi)
+
+
+def vce_pairs(dut: Dut, probes: dict) -> list[tuple[str, str]]:
+    """(collector, emitter) nodes of the output devices the description's power-bench probe
+    "output_devices" names (npn13G2 terminals c b e bn), as the bench sees them."""
+    names = probes.get("output_devices")
+    if not names:
+        raise blocks.BlockError(f"the power bench of {dut.subckt} has no probe 'output_devices'")
+    from .benches import ROLE_NODES
+    pin_nodes = {pin: ROLE_NODES[role] for role, pin in dut.pins.items()}
+    found = circuit.device_nodes(dut.include.read_text(), dut.subckt, names, "npn13G2", pin_nodes)
+    return [(n[0], n[2]) for n in found.values()]
 
 
 def _run_power(dut: Dut, corner: str, sup: dict, probes: dict, tag: str) -> dict:
-    return power.power_sweep(dut, corner, vcc=sup["vcc"], ibias=sup["ibias"], tag=tag,
-                             col_node=probes["collector"].lower(), workers=1)
+    cond = spec.conditions()
+    return power.power_sweep(dut, corner, vcc=sup["vcc"], ibias=sup["ibias"], tag=tag, f0=cond["f0"],
+                             vce_pairs=vce_pairs(dut, probes), workers=2)
 
 
 # bench name (spec/table.json "bench") -> (runner, figures). A row whose bench is not here is not built.
@@ -191,7 +252,8 @@ def run_view(block: str, view: str, dut_file: Path, corner_names: list[str], wor
     for c, (f, res) in zip(corner_names, out):
         figs += f
         if "power" in res:
-            (rep / f"power_{view}_{c}.txt").write_text(power.format_table(res["power"]) + "\n")
+            (rep / f"power_{view}_{c}.txt").write_text(power.format_table(res["power"]) + "\n\n"
+                                                       + power.format_convergence(res["power"]) + "\n")
     return figs
 
 
@@ -301,4 +363,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli as _cli
+    sys.exit(_cli.guarded("FLOW", main))

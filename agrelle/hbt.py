@@ -84,12 +84,22 @@ quit
     if ic.size != hm.size or ic.size < 20 or len(plots) != 2 * ic.size:
         raise DeviceFactError(f"fT sweep gave {ic.size} op / {hm.size} ac points in {len(plots)} plots")
     ft = hm * 30e9
-    k = int(np.argmax(ft))
-    if k == 0 or k == len(ft) - 1:
-        raise DeviceFactError("fT peak at the edge of the sweep: widen it")
+    k = ft_peak_index(ft)
     le = nx * LE_UNIT_UM
     return {"ic": ic, "ft": ft, "ft_peak": float(ft[k]), "ic_peak": float(ic[k]),
             "j_peak_ma_um": float(ic[k] * 1e3 / le), "nx": nx}
+
+
+def ft_peak_index(ft) -> int:
+    """Index of the greatest fT of a sweep (it sets the emitter's current density); a peak on the first
+    or last point means the sweep did not bracket it: DeviceFactError."""
+    ft = np.asarray(ft, dtype=float)
+    if ft.ndim != 1 or ft.size < 3 or not np.all(np.isfinite(ft)):
+        raise DeviceFactError(f"fT sweep of {ft.size} points (need 3 or more, all finite)")
+    k = int(np.argmax(ft))
+    if k == 0 or k == len(ft) - 1:
+        raise DeviceFactError("fT peak at the edge of the sweep: widen it")
+    return k
 
 
 def knee(j_ma_um: float, run: Path, corner: str = "typ", nx: int = NX_MAX, vcc: float = 1.5) -> float:

@@ -30,7 +30,8 @@ RawPlot: .name (ngspice plot name, e.g. "SP Analysis", "AC Analysis", "Transient
     names compared without case: "v(out)", "i(vcc)", "S_1_1"; an unknown or unread name raises
     RawError naming it), `name in plot`.
 prepare(run): the run folder with the kit's .spiceinit copied in plus `set num_threads=1`.
-log_errors(text) -> list[str]: the error lines of an ngspice log.
+log_errors(text) -> list[str]: the error lines of an ngspice log (ALLOWED_WARNINGS lists the only
+    warnings that pass, each with its reason and condition).
 SimError, RawError(SimError).
 
 Decks write their results with ngspice control commands:
@@ -89,28 +90,48 @@ _ERROR_PATTERNS = [
     re.compile(r"^\s*error", re.I),
     re.compile(r"\berror:", re.I),
     re.compile(r"could not find", re.I),
+    re.compile(r"can't find", re.I),
     re.compile(r"unknown (?:subckt|model|parameter|device)", re.I),
+    re.compile(r"unrecognized parameter", re.I),
+    re.compile(r"\bignored\b", re.I),
     re.compile(r"no such file", re.I),
     re.compile(r"singular matrix", re.I),
     re.compile(r"timestep too small", re.I),
     re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"interrupted", re.I),
     re.compile(r"fatal", re.I),
     re.compile(r"cannot open", re.I),
     re.compile(r"unable to find definition", re.I),
+    re.compile(r"\bnan\b", re.I),
 ]
-# Known harmless lines that match a pattern above.
-_BENIGN = [
-    re.compile(r"warning", re.I),
+# Any line that says "warn" (any case) is an error unless it matches one entry of this list in full
+# (re.fullmatch on the stripped line) and the entry's condition holds. Each entry says why it is
+# harmless; nothing else that ngspice calls a warning passes (an unknown or ignored parameter, a
+# model that is not found, "Warning from checkvalid: vector X is not available", failed stepping).
+# Conditions: "always"; "stepping": only when a later line of the log says that gmin or source
+# stepping completed (the direct Newton solve of the operating point failed and the stepping found
+# the operating point the run goes on from); "stepping, kit-internal nodes": as "stepping", and the
+# nodes named are inside kit device models (never a net of ours: a floating net of ours stays an error).
+ALLOWED_WARNINGS = [
+    # ngspice's `-o` banner on stdout (our .exe.log): it names the log file and warns of nothing.
+    (re.compile(r"Comments and warnings go to log-file: \S+"), "always"),
+    # The matrix of the direct operating-point solve is singular at a node inside a kit model (npn13G2
+    # thermal node 't' or substrate 's1', rppd thermal 'dt', cap_cmim '1', compact-model '#' nodes);
+    # seen at the slow and fast corners, after which dynamic gmin stepping completes.
+    (re.compile(r"Warning: singular matrix:\s+check nodes?\s+(\S+)(?:\s+and\s+(\S+))?"),
+     "stepping, kit-internal nodes"),
+    # The kit's rppd (r3_cmc, OSDI) warns when a terminal is more than its vmax (9.9e9 V, the model's
+    # default, not set by the kit) from the control node: only while the direct Newton solve of the
+    # operating point diverges (seen at the slow corner, followed by dynamic gmin stepping completed).
+    (re.compile(r"OSDI\(debug\) n\.[\w.]+: WARNING: V\(i[12],c\) voltage is greater than specified by vmax"),
+     "stepping"),
 ]
-# Errors even when ngspice calls them a warning. "Warning: singular matrix:  check node X"
-# (a floating node) is printed with exit 0 while ngspice falls back to gmin/source
-# stepping and a transient op; the run then goes on with a made-up node voltage.
-# "Warning from checkvalid: vector X is not available or has zero length." is printed when a
-# control command (write, linearize, ...) names a vector the plot does not have.
-_ALWAYS = [
-    re.compile(r"singular matrix", re.I),
-    re.compile(r"is not available or has zero length", re.I),
+# Error lines that are tolerated on the same "stepping" condition (printed by the same diverging
+# direct solve): the npn13G2 self-heating temperature limiter fed a NaN node voltage.
+_TOLERATED_BEFORE_STEPPING = [
+    re.compile(r"The temperature limiting function received NaN\."),
 ]
+_WARN = re.compile(r"warn", re.I)
 
 
 class SimError(RuntimeError):
@@ -132,7 +153,6 @@ def prepare(run: Path) -> None:
     (run / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
-_SINGULAR = re.compile(r"singular matrix:\s*check nodes?\s+(\S+)(?:\s+and\s+(\S+))?", re.I)
 _GMIN_DONE = re.compile(r"(?:gmin|source) stepping completed", re.I)
 
 
@@ -143,21 +163,41 @@ def _device_internal(node: str) -> bool:
     return "#" in node or node.rsplit(".", 1)[-1].lower() in ("t", "dt", "s1", "1")
 
 
+def allowed_warning(line: str, later: list[str]) -> bool:
+    """True when `line` matches an entry of ALLOWED_WARNINGS in full and its condition holds
+    (`later`: the lines of the log after it)."""
+    s = line.strip()
+    stepped = any(_GMIN_DONE.search(x) for x in later)
+    for pat, cond in ALLOWED_WARNINGS:
+        m = pat.fullmatch(s)
+        if not m:
+            continue
+        if cond == "always":
+            return True
+        if cond == "stepping":
+            return stepped
+        if cond == "stepping, kit-internal nodes":
+            return stepped and all(_device_internal(n) for n in m.groups() if n)
+        raise ValueError(f"unknown condition {cond!r}")
+    return False
+
+
 def log_errors(text: str) -> list[str]:
-    """Error lines of an ngspice log. One exception to "singular matrix is an error": the warning
-    naming only nodes inside kit device models, when the log then says that gmin or source stepping
-    completed (the direct solve of the operating point failed and the stepping found it; seen at the
-    slow and fast corners). A floating circuit node (a net of ours) stays an error, and so does a
-    singular matrix that no completed stepping follows."""
+    """Error lines of an ngspice log: every line that says "warn" and is not an allowed warning
+    (ALLOWED_WARNINGS, matched in full, condition held), and every other line that matches an error
+    pattern, except a line of _TOLERATED_BEFORE_STEPPING that a completed stepping follows."""
     bad = []
     lines = text.splitlines()
     for i, line in enumerate(lines):
-        m = _SINGULAR.search(line)
-        if m and all(_device_internal(n) for n in m.groups() if n) and \
-                any(_GMIN_DONE.search(x) for x in lines[i + 1:]):
+        later = lines[i + 1:]
+        if _WARN.search(line):
+            if not allowed_warning(line, later):
+                bad.append(line.strip())
             continue
-        if any(p.search(line) for p in _ALWAYS) or (
-                any(p.search(line) for p in _ERROR_PATTERNS) and not any(b.search(line) for b in _BENIGN)):
+        if any(p.search(line) for p in _ERROR_PATTERNS):
+            if any(p.fullmatch(line.strip()) for p in _TOLERATED_BEFORE_STEPPING) and \
+                    any(_GMIN_DONE.search(x) for x in later):
+                continue
             bad.append(line.strip())
     return bad
 

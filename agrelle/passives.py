@@ -14,7 +14,9 @@ from __future__ import annotations
 
 import math
 
-F0 = 28e9
+from .spec import conditions as _conditions
+
+F0 = _conditions()["f0"]      # the specification's frequency (spec/table.json), where R(f) is fitted
 MU0 = 4e-7 * math.pi
 
 # (sheet resistance ohm/sq, thickness m): sections 2.13 and 2.16

@@ -43,3 +43,17 @@ def run_dir(*parts: str) -> Path:
     d = BUILD.joinpath(*parts)
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+def private_home(folder) -> dict:
+    """An environment for one KLayout, xschem or kpex process whose HOME is a fresh folder of its own
+    (folder/home, emptied first): KLayout creates ~/.klayout/{macros,python,drc,...} at every start,
+    and processes that share one HOME (parallel fault copies, a CI with an empty HOME) would race on
+    it. PDK is set to the kit here too."""
+    import os
+    import shutil
+    home = Path(folder) / "home"
+    if home.exists():
+        shutil.rmtree(home)
+    home.mkdir(parents=True)
+    return dict(os.environ, HOME=str(home.resolve()), PDK=KIT_NAME)

@@ -548,4 +548,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli as _cli
+    sys.exit(_cli.guarded("POST", main))

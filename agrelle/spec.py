@@ -120,3 +120,26 @@ def parse_brief_rows(text: str) -> list[dict]:
         else:
             raise ValueError(f"cannot read specification row {body!r}")
     return out
+
+
+_BAND = re.compile(r"^\s*(\d+(?:\.\d+)?)\s*to\s*(\d+(?:\.\d+)?)\s*GHz\s*$")
+
+
+def conditions(path: Path | None = None) -> dict:
+    """The benches' conditions read from the specification table: f0 (Hz, "frequency_ghz": every row is
+    at it) and the band over which k is judged (Hz, the k row's "over", e.g. "1 to 100 GHz").
+    Raises ValueError when either is missing or cannot be read."""
+    t = load_table(path or TABLE)
+    f = t.get("frequency_ghz")
+    if not isinstance(f, (int, float)) or not f > 0:
+        raise ValueError(f"specification table: frequency_ghz {f!r} is not a positive number")
+    ks = [r for r in t["rows"] if r["id"] == "k"]
+    if len(ks) != 1:
+        raise ValueError("specification table: no single row 'k'")
+    m = _BAND.match(str(ks[0].get("over", "")))
+    if not m:
+        raise ValueError(f"specification table: k row's band {ks[0].get('over')!r} is not 'A to B GHz'")
+    lo, hi = float(m.group(1)) * 1e9, float(m.group(2)) * 1e9
+    if not 0 < lo < hi:
+        raise ValueError(f"specification table: k band {lo:g} to {hi:g} Hz")
+    return {"f0": float(f) * 1e9, "k_band": (lo, hi)}

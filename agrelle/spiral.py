@@ -73,7 +73,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from .passives import LAYER_RS_T, R_TOPVIA2, bar_L, skin_factor
+from .passives import F0, LAYER_RS_T, R_TOPVIA2, bar_L, skin_factor
 
 # ---------------------------------------------------------------------------
 # Kit figures. Source: SG13G2 Process Specification (IHP open PDK), section given.
@@ -129,7 +129,7 @@ _MONO = {"square": (1.62e-3, -1.21, -0.147, 2.40, 1.78, -0.030),
          "hexagonal": (1.28e-3, -1.24, -0.174, 2.47, 1.77, -0.049),
          "octagonal": (1.33e-3, -1.21, -0.163, 2.43, 1.75, -0.049)}
 
-F0 = 28e9
+# F0 (imported from agrelle.passives) is the specification's frequency.
 # Formula behind the model inductance.  "greenhouse": partial-inductance sum over the drawn
 # bars (winding, underpass, leads) with thick-bar self terms (w + t).  Mohan's expressions
 # describe thin sheets; with TopMetal2 3 um thick they come out 5-20 % above the thick-bar

@@ -26,8 +26,28 @@ def term_value(rec: dict, term: spec.Term):
     return terms[term.name]
 
 
+def decimals_for(limit: float) -> int:
+    """Decimals to print a figure whose convergence limit is `limit`: the printed precision must be
+    coarser than what a converged run may still move it by (0.05 -> 1 decimal, 0.5 -> 0)."""
+    import math
+    if not limit > 0:
+        raise VerdictError(f"convergence limit {limit!r}")
+    return max(0, math.ceil(-math.log10(limit) - 1e-12) - 1)
+
+
+def converged(rec: dict) -> bool:
+    """False when the record says its run did not converge (a large-signal figure whose re-runs with a
+    tighter tolerance, more periods or half the time step moved it past its limit): such a figure
+    never meets its row. Records without the key (small-signal, analysis) are not judged on it."""
+    return rec.get("converged", True) is not False
+
+
 def failing_terms(rec: dict, row: spec.Row) -> list[tuple[str, float]]:
-    """(term, value) of every term of `row` that `rec` does not meet."""
+    """(term, value) of every term of `row` that `rec` does not meet; every term when the figure did
+    not converge."""
+    if not converged(rec):
+        return [(t.name, None if term_value(rec, t) is None else float(term_value(rec, t)))
+                for t in row.judge_terms()]
     out = []
     for t in row.judge_terms():
         v = term_value(rec, t)
@@ -38,5 +58,7 @@ def failing_terms(rec: dict, row: spec.Row) -> list[tuple[str, float]]:
 
 
 def judge(rec: dict, row: spec.Row) -> str:
-    """'meets' or 'misses'."""
+    """'meets', 'misses' or 'not converged' (never met)."""
+    if not converged(rec):
+        return "not converged"
     return "misses" if failing_terms(rec, row) else "meets"

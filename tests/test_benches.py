@@ -2,8 +2,10 @@
 
 What runs: the S-parameter bench (one `.sp` + one `.ac` run) on ce_dut.cir, on ce_dut_pins.cir (the
 same circuit with other pin names in another order) and on two copies of it with two ports swapped
-in the subcircuit line; one power sweep at 28 GHz on ce_dut.cir (about 24 transient points, 3 at a
-time); single transient points on each pin-order variant; one deck with a typed (wrong) pin order;
+in the subcircuit line; one power sweep at 28 GHz on ce_dut_fastbias.cir (ce_dut with a faster bias node;
+ce_dut.cir itself is shown to fail the settling cap when driven hard) (its plan: 2 dB, then 0.5 dB, then
+1 dB steps until the output stops rising, 3 points at a time) with its convergence re-runs; single
+transient points on each pin-order variant; one deck with a typed (wrong) pin order;
 and error paths. What does not: the slow and fast corners (the corner table and the temperature
 read-back are unit-tested in test_rf.py). The runner and the raw reader on their own are tested in
 test_ngspice_run.py and test_ngspice_raw.py.
@@ -23,6 +25,8 @@ from agrelle.paths import KitError, run_dir
 CASES = Path(__file__).parent / "cases" / "benches"
 PINS = {"rf_in": "RFIN", "rf_out": "RFOUT", "vcc": "VCC", "ibias": "IBIAS", "gnd": "GND"}
 DUT = Dut(CASES / "ce_dut.cir", "ce_dut", PINS)
+# the power sweep runs on a copy whose bias settles within the bench's cap (its file says why)
+DUT_FAST = Dut(CASES / "ce_dut_fastbias.cir", "ce_dut_fastbias", PINS)
 VCC, IBIAS = 1.5, 0.5e-3
 # ce_dut_pins.cir: subcircuit line `.subckt ce_pins VSS IREF OUT IN VDD`
 PIN_FILE = CASES / "ce_dut_pins.cir"
@@ -49,7 +53,14 @@ def sp():
 def sweep():
     with pytest.MonkeyPatch.context() as mp:
         mp.setenv("PDK", "ihp-sg13g2")
-        yield power.power_sweep(DUT, "typ", vcc=VCC, ibias=IBIAS, tag="test_power", workers=3)
+        yield power.power_sweep(DUT_FAST, "typ", vcc=VCC, ibias=IBIAS, tag="test_power", workers=3)
+
+
+@pytest.fixture(scope="module")
+def sp_fast():
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("PDK", "ihp-sg13g2")
+        yield sparam.run_sparam(DUT_FAST, "typ", vcc=VCC, ibias=IBIAS, tag="test_sparam_fast")
 
 
 # ---------------------------------------------------------------- S-parameters
@@ -89,8 +100,8 @@ def test_sparam_report_is_finite(sp):
 
 # ---------------------------------------------------------------- power sweep
 
-def test_s21_vs_low_drive_gain(sp, sweep):
-    assert abs(sweep["gain_ss_db"] - sp["s21_db_f0"]) <= 0.5
+def test_s21_vs_low_drive_gain(sp_fast, sweep):
+    assert abs(sweep["gain_ss_db"] - sp_fast["s21_db_f0"]) <= 0.5
     assert not sweep["flags"], sweep["flags"]
 
 
@@ -98,13 +109,38 @@ def test_sweep_reaches_compression_and_figures(sweep):
     assert sweep["compression_top_db"] >= 3.0
     t = sweep["table"]
     pin = [p["pin_dbm"] for p in t]
-    assert pin[0] == -20.0 and np.allclose(np.diff(pin), 1.0)
-    ip1, op1 = power.compression_point(pin, [p["gain_db"] for p in t], sweep["gain_ss_db"])
+    gain = [p["gain_db"] for p in t]
+    assert pin[0] == -20.0 and pin[1] == -18.0            # coarse 2 dB steps at small signal
+    ip1, op1 = power.compression_point(pin, gain, sweep["gain_ss_db"])
     assert (ip1, op1) == (sweep["ip1db_dbm"], sweep["op1db_dbm"])
-    assert sweep["psat_dbm"] >= sweep["op1db_dbm"]
-    assert sweep["vce_peak_v"] > VCC
+    for drop in (1.0, 3.0):                                # at most 0.5 dB between the points read
+        i, j = power.bracket(pin, gain, gain[0], drop)
+        assert pin[j] - pin[i] <= power.FINE_DB + 1e-9
+    # driven until the output stops rising: the 1 dB step that ends at the stop Pin adds less than 0.05 dB
+    assert sweep["psat_reached"]
+    k = pin.index(sweep["stop_pin_dbm"])
+    assert pin[k] - pin[k - 1] == pytest.approx(power.SAT_DB)
+    assert t[k]["pout_dbm"] - t[k - 1]["pout_dbm"] < power.STOP_RISE_DB
+    assert all(b["pout_dbm"] - a["pout_dbm"] >= power.STOP_RISE_DB for a, b in zip(t[:k], t[1:k])
+               if b["pin_dbm"] - a["pin_dbm"] >= power.SAT_DB - 1e-9 and gain[0] - a["gain_db"] >= 3.0)
+    assert sweep["psat_dbm"] == max(p["pout_dbm"] for p in t) >= sweep["p3db_dbm"] >= sweep["op1db_dbm"]
+    assert sweep["vce_peak_v"] == max(p["vce_peak_v"] for p in t) > VCC
     assert 0 < sweep["pae_peak_pct"] < 100
     assert all(p["pdc_w"] > 0 for p in t)
+    assert all(p["periods_run"] in (40, 80, 160) for p in t)
+
+
+def test_sweep_convergence_reruns(sweep):
+    """The points the figures are read from were run again with RELTOL/10 and twice the periods, and with
+    half the step cap; every figure carries both and whether it converged."""
+    c = sweep["convergence"]
+    assert set(c["converged"]) == set(power.CONVERGENCE_LIMITS)
+    for name, n in (("tight", sweep["numerics"].tighter()), ("half_step", sweep["numerics"].half_step())):
+        assert c[name]["numerics"] == n.text()
+        for k in power.CONVERGENCE_LIMITS:
+            assert c[name]["moves"][k] == pytest.approx(c[name]["figures"][k] - sweep[k])
+    assert sweep["numerics"].tighter().reltol == pytest.approx(sweep["numerics"].reltol / 10)
+    assert sweep["numerics"].half_step().steps_per_period == 2 * sweep["numerics"].steps_per_period
 
 
 def test_fft_pout_vs_time_domain(sweep):
@@ -115,9 +151,41 @@ def test_fft_pout_vs_time_domain(sweep):
 
 
 def test_power_sweep_point_limit_fails():
-    with pytest.raises(BenchError, match="compression"):
+    with pytest.raises(BenchError, match="no 3 dB of compression"):
         power.power_sweep(DUT, "typ", vcc=VCC, ibias=IBIAS, tag="test_power_limit",
-                          max_points=2, workers=2)
+                          max_points=4, workers=2, check=False)
+
+
+def test_slow_bias_dut_is_not_settled_by_the_cap():
+    """ce_dut.cir's bias node settles through 2 kohm and 2 pF (4 ns, about 112 periods): driven hard
+    (Pin 11 dBm) its last two windows still differ by more than 0.5 % in PDC at 160 periods, and the
+    bench fails the point rather than use it."""
+    with pytest.raises(BenchError, match="not settled within the cap of 160 periods"):
+        power.run_point(DUT, "typ", vcc=VCC, ibias=IBIAS, pin_dbm=11.0, index=0, tag="test_power_slowbias")
+
+
+def test_point_not_settled_by_the_cap_fails(monkeypatch):
+    """Past the cap of periods a point fails; it is never used as it is."""
+    monkeypatch.setattr(power, "settled", lambda *a, **k: False)
+    num = power.Numerics(min_periods=10, cap_periods=20)
+    with pytest.raises(BenchError, match="not settled within the cap of 20 periods"):
+        power.run_point(DUT, "typ", vcc=VCC, ibias=IBIAS, pin_dbm=-20, index=0, num=num,
+                        tag="test_power_cap")
+
+
+@pytest.mark.parametrize("d_db,d_pdc,ok", [
+    (0.0199, 0.0, True), (-0.0199, 0.0, True), (0.0201, 0.0, False), (-0.0201, 0.0, False),
+    (0.0, 0.00499, True), (0.0, -0.00499, True), (0.0, 0.00501, False), (0.0, -0.00501, False),
+    (0.0201, 0.00501, False)])
+def test_stop_rule_limits_each_side(d_db, d_pdc, ok):
+    """Two windows agree within 0.02 dB in Pout and 0.5 % in PDC: just inside passes, just past fails,
+    on each side and for each term."""
+    num = power.Numerics()
+    pa, pdc_b = 0.05, 0.08
+    pb = pa * 10 ** (d_db / 10)
+    pdc_a = pdc_b * (1 - d_pdc) if d_pdc else pdc_b
+    assert power.settled(pa, pdc_a, pb, pdc_b, num) is ok
+    assert power.settled(0.0, pdc_a, pb, pdc_b, num) is False
 
 
 def test_power_bench_wrong_collector_node_fails():
@@ -125,7 +193,7 @@ def test_power_bench_wrong_collector_node_fails():
     # such vector" (linearize) and exits 0: the runner must raise
     with pytest.raises(ngspice.SimError, match="not available.*no such vector"):
         power.run_point(DUT, "typ", vcc=VCC, ibias=IBIAS, pin_dbm=-20, index=0,
-                        col_node="nosuchnode", tag="test_power_badnode")
+                        col_node="nosuchnode", tag="test_power_badnode", num=power.Numerics(min_periods=10))
 
 
 def test_wrong_kit_refused(monkeypatch):
@@ -192,7 +260,7 @@ def test_bench_raw_files_damaged_or_short_fail(sp, sweep, tmp_path):
     native, uniform = read_results(tran, power.RAW_VECS + ["v(x1.col)"], plots=2)
     assert (native.name, uniform.name) == ("Transient Analysis", "Transient Analysis (linearized)")
     assert not native.is_complex and not uniform.is_complex
-    assert uniform.npoints == (15 + 5) * 64 + 1 and native.npoints > uniform.npoints
+    assert uniform.npoints == 40 * 64 + 1 and native.npoints > uniform.npoints
     np.testing.assert_allclose(np.diff(uniform.scale), 1 / 28e9 / 64, rtol=1e-6)
 
 

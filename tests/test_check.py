@@ -125,15 +125,74 @@ def test_unreadable_figures_fail(tmp_path):
         check.load_figures(p)
 
 
+GOOD = {"gain_ss": 10.0, "s11": -12.0, "op1db": 12.0, "pae": 30.0, "psat": 16.0, "vce_peak": 3.0}
+
+
+def full_set(skip=()):
+    """A figure for every row of every block at every corner of every view it is checked at, except
+    the (row, view, corner) in skip."""
+    out = []
+    for rid, blocks in check.holders().items():
+        for view, vd in spec.load_table()["views"].items():
+            for c in vd["required_corners"]:
+                if (rid, view, c) in skip:
+                    continue
+                for b in blocks:
+                    if rid == "k":
+                        out.append(fig("k", c, 1.5, view, {"K_min": 1.5, "delta_max": 0.5}, block=b))
+                    else:
+                        out.append(fig(rid, c, GOOD[rid], view, block=b))
+    return out
+
+
 def test_main_exit_codes(tmp_path):
     figs = tmp_path / "f.json"
     met = tmp_path / "m.json"
-    figs.write_text(json.dumps({"figures": [fig("op1db", c, 12.0 if c != "slow" else 9.0) for c in CORNERS]}))
+    recs = [f for f in full_set() if not (f["row"] == "op1db" and f["view"] == "pre" and f["corner"] == "slow")]
+    recs.append(fig("op1db", "slow", 9.0))
+    figs.write_text(json.dumps({"figures": recs}))
     met.write_text(json.dumps({"met": {}}))
     assert check.main(["--figures", str(figs), "--met-once", str(met)]) == 0
     met.write_text(json.dumps({"met": {"pa_ab/op1db/pre": "r"}}))
     assert check.main(["--figures", str(figs), "--met-once", str(met)]) == 1
     assert check.main(["--figures", str(tmp_path / "none.json"), "--met-once", str(met)]) == 2
+
+
+@pytest.mark.parametrize("skip", [("psat", "pre", "slow"), ("k", "post", "typ"), ("gain_ss", "pre", "typ")])
+def test_built_bench_without_a_figure_fails(tmp_path, skip, capsys):
+    """A row whose bench is built but that has no figure at one corner or view it is checked at fails
+    CI with a clear message (stretch rows too); it is never called "not built"."""
+    figs, met = tmp_path / "f.json", tmp_path / "m.json"
+    met.write_text(json.dumps({"met": {}}))
+    figs.write_text(json.dumps({"figures": full_set()}))
+    assert check.main(["--figures", str(figs), "--met-once", str(met)]) == 0
+    figs.write_text(json.dumps({"figures": full_set(skip={skip})}))
+    assert check.main(["--figures", str(figs), "--met-once", str(met)]) == 1
+    out = capsys.readouterr().out
+    assert "GAVE NO FIGURE" in out and f"no figure at {skip[2]}" in out
+    # every figure of the row in the view missing: "NO FIGURE", not "NOT BUILT"
+    rid, view, _ = skip
+    none = [f for f in full_set() if not (f["row"] == rid and f["view"] == view)]
+    v = check.judge_row(spec.row(rid), view, none, spec.load_table()["views"][view]["required_corners"], "pa_ab")
+    assert v.status == "no figure" and "NO FIGURE" in v.line() and "NOT BUILT" not in v.line()
+
+
+def test_not_built_only_for_a_bench_that_does_not_exist():
+    v = check.judge_row(spec.row("enable"), "pre", [], CORNERS, "pa_ab")
+    assert v.status == "not built"
+    assert not check.bench_built("enable") and check.bench_built("power") and check.bench_built("sparam")
+
+
+@pytest.mark.parametrize("flag,status", [(False, "missed"), (True, "met"), (None, "met")])
+def test_unconverged_figure_never_meets(flag, status):
+    figs = [fig("op1db", c, 12.0) for c in CORNERS]
+    for f in figs:
+        if flag is not None:
+            f["converged"] = flag if f["corner"] == "fast" else True
+    v = verdict("op1db", figs)
+    assert v.status == status
+    if flag is False:
+        assert v.failing == ["fast (not converged)"]
 
 
 def test_figures_of_another_block_are_not_judged_for_this_one():

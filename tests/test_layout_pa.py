@@ -70,7 +70,7 @@ def rec(**kw):
 
 
 def check(gen, recs):
-    return routes.check_routes(recs, gen.terminal_nets(), gen.classify)
+    return routes.check_routes(recs, gen.terminal_nets(), gen.classify, gen.currents())
 
 
 def test_every_terminal_has_a_current_class(gen):
@@ -85,7 +85,7 @@ def test_every_terminal_has_a_current_class(gen):
             named += [f"{dv.name}.{t}" for t in k.terminals if t != k.substrate]
     assert set(named) <= set(tn)
     for t in named:
-        assert gen.classify(t) in routes.I_CLASS_MA, t
+        assert gen.classify(t) in routes.CLASSES, t
     assert tn["LP.A"] == "COL" and tn["LP.B"] == "VCC"        # spiral A = first net
     assert tn["CDC.PLUS"] == "RFIN" and tn["CDC.MINUS"] == "N1"
     assert tn["QREF.C"] == tn["QREF.B"] == "IBIAS"
@@ -104,7 +104,7 @@ def test_check_routes_accepts_a_sane_record(gen):
     (dict(length_um=4.0, points=[0, 0, 0, 4.0]), "<= 5 um"),
     (dict(layer="Activ"), "not a metal"),
     (dict(length_um=30.0), "points give"),
-    (dict(width_um=4.0), "capacity"),                      # 70 mA on 4 um TopMetal2 = 64 mA
+    (dict(width_um=4.0), "capacity"),                      # 70.6 mA on 4 um TopMetal2 = 64 mA
     (dict(layer="Metal5", width_um=10.0), "capacity"),     # 20 mA on Metal5
     (dict(carries=["LP.A", "CS.MINUS"]), "carries CS.MINUS of net RFOUT"),
 ])
@@ -116,8 +116,45 @@ def test_check_routes_rejects(gen, bad, why):
 def test_parallel_group_adds_up(gen):
     a = [rec(terminal="CDEC.MINUS", net="GND", layer=m, width_um=12.0, parallel="p1")
          for m in ("Metal3", "Metal4", "Metal5")]
-    assert check(gen, a) == []                             # 3 x 24 mA >= 70 mA
-    assert check(gen, a[:2])                               # 48 mA < 70 mA
+    assert check(gen, a) == []                             # 3 x 24 mA >= 70.6 mA
+    assert check(gen, a[:2])                               # 48 mA < 70.6 mA
+
+
+def test_currents_come_from_the_design_file(gen, build):
+    """The classes' currents are the top design's fields (provisional pa_ab.json), in mA."""
+    d = json.loads((PROV / "pa_ab.json").read_text())
+    cur = gen.currents()
+    assert cur["core"] == pytest.approx((1e3 * d["i_core_peak"], 1e3 * d["i_core_dc"]))
+    assert cur["rf_out"] == pytest.approx((1e3 * d["i_core_peak"], 0.0))
+    assert cur["input"] == pytest.approx((1e3 * d["i_input_peak"], 0.0))
+    assert cur["bias"] == pytest.approx((1e3 * d["i_bias_dc"], 1e3 * d["i_bias_dc"]))
+    # a record one 0.01 um step short of the core peak on TopMetal2 fails, at it passes
+    need = cur["core"][0] / 16.0
+    w_ok = float(f"{need + 0.005:.2f}") if float(f"{need:.2f}") < need else float(f"{need:.2f}")
+    assert check(gen, [rec(width_um=w_ok)]) == []
+    assert check(gen, [rec(width_um=round(w_ok - 0.01, 2))])
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_shared_block_takes_the_greatest_current_of_its_tops(rev):
+    """A block under two tops is sized for the greater of each current (unequal inputs, both orders)."""
+    from types import SimpleNamespace as NS
+    a = NS(i_core_peak=0.070, i_core_dc=0.030, i_input_peak=0.020, i_bias_dc=0.001)
+    b = NS(i_core_peak=0.090, i_core_dc=0.020, i_input_peak=0.025, i_bias_dc=0.0005)
+    recs = {"nokit_a": a, "nokit_b": b, "child": NS(w=1.0)}
+    if rev:
+        recs = dict(reversed(list(recs.items())))
+    cur = routes.class_currents(recs)
+    assert cur["core"] == pytest.approx((90.0, 30.0))
+    assert cur["input"] == pytest.approx((25.0, 0.0)) and cur["bias"] == pytest.approx((1.0, 1.0))
+
+
+def test_no_or_bad_currents_fail():
+    from types import SimpleNamespace as NS
+    with pytest.raises(ValueError, match="no design record carries"):
+        routes.class_currents({"child": NS(w=1.0)})
+    with pytest.raises(ValueError, match="not positive"):
+        routes.class_currents({"t": NS(i_core_peak=0.07, i_core_dc=0.0, i_input_peak=0.02, i_bias_dc=0.001)})
 
 
 def test_design_records_are_required(tmp_path):
@@ -304,28 +341,29 @@ def test_child_port_lands_on_its_neighbours_port(drawn, child, port, target, tpo
     assert t["rot_deg"] == 0 and t["mirror_x"] == (child == "XCORE")
 
 
-# The whole-cell generator this layout replaced (agrelle/layout/pa.py at commit bcc5bd9) drew the same
-# provisional design (tests/cases/design_provisional.json of that commit = designs_provisional/) into
-# these shapes: per layer/datatype, sha256 (first 16 hex) of the sorted merged polygons of the
-# flattened cell and its texts (string@x,y in dbu); routes.json: sha256 of its sorted records (keys
-# sorted; block pa_load written pa_ab_load). Computed on 2026-12-17 with klayout.db 0.30.12 from both
-# outputs (equal); a change of the drawn geometry must change these on purpose.
-OLD_GEOMETRY = {
-    "129/0": "51b370c9dd2a8060", "36/0": "383731543d4f6ac8", "67/0": "ab8d45904bcb1ff3",
-    "126/0": "c3ad48486b19d2e4", "63/0": "79f4622efd179b76", "134/0": "d68dea0614c77001",
-    "133/0": "cc0f7a6f77d2cfd5", "27/0": "d599e604fa519c4d", "27/2": "ec72ba5eff402fe1",
-    "46/21": "d599e604fa519c4d", "27/25": "99587a1a662cd644", "19/0": "aa415daeeed78a7d",
-    "8/0": "f9314edf893df328", "6/0": "8ab802343848d550", "33/0": "2e379c2af6a1f42d",
-    "51/0": "dd1acbf2f617cdf4", "1/20": "37e59d9a592337ab", "1/0": "c52ccc1d08b680b0",
-    "7/21": "c8fc61bc7aae7e77", "10/0": "786f7a1b23d9cf2b", "26/0": "c883d5be13e08b8b",
-    "14/0": "4a49dc9b9b931db2", "8/2": "02dacd870c26c333", "10/2": "64d30dac3448406e",
-    "28/0": "d62ebf268ef5a5da", "5/0": "7c3a2c7fee5be9e4", "128/0": "2ea18b0375c671cd",
-    "111/0": "bada96051fe068fe", "52/0": "1df5b0c1a0a42c56", "125/0": "2e3cd1ff7d0015e5",
-    "30/0": "d8bdacc3c68d5d14", "50/0": "f282f7d4d21a3c8c", "29/0": "29e7d8dfef1417e2",
-    "49/0": "34f14ca1764e4809", "66/0": "9662eee48be843e7", "134/25": "94655b4728c91cea",
-    "134/2": "7960a855c0410458",
+# The geometry this generator draws for the provisional design (designs_provisional/): per layer/datatype,
+# sha256 (first 16 hex) of the sorted merged polygons of the flattened cell and its texts (string@x,y in
+# dbu); routes.json: sha256 of its sorted records (keys sorted). Until issue 6 these equalled what the
+# whole-cell generator it replaced (agrelle/layout/pa.py at commit bcc5bd9) drew; issue 6 widened
+# pa_core's BASE bus from 8 to 16 um (the BASE link from CB's bottom plate carries the input current
+# of the design file) and the values below were recomputed from this generator's output then
+# (klayout.db 0.30.12). A change of the drawn geometry must change these on purpose.
+RECORDED_GEOMETRY = {
+    "1/0": "2cbce0d4ea4eece5", "1/20": "c0c86d82a20829e6", "5/0": "7c3a2c7fee5be9e4",
+    "6/0": "21441c9ad3457308", "7/21": "f5bb592b04e959c0", "8/0": "2f06c6498f807759",
+    "8/2": "915f5e83ba12f1a2", "10/0": "643f7e3c99cc8243", "10/2": "2fff81ffa1da8a47",
+    "14/0": "3e688ccf8e01025a", "19/0": "5b67c677f220ba5f", "26/0": "874f983d503b741d",
+    "27/0": "d599e604fa519c4d", "27/2": "ec72ba5eff402fe1", "27/25": "99587a1a662cd644",
+    "28/0": "d62ebf268ef5a5da", "29/0": "bb1732ca32468a10", "30/0": "e5f75a587f6c9425",
+    "33/0": "3245c908c134b6db", "36/0": "383731543d4f6ac8", "46/21": "d599e604fa519c4d",
+    "49/0": "db479c232929ceec", "50/0": "a3f1735f560b0c64", "51/0": "ab9eea62cde7470e",
+    "52/0": "1df5b0c1a0a42c56", "63/0": "6eddd4d5a684df01", "66/0": "5dbc38e374f22bbf",
+    "67/0": "a93ec35ac9c8708b", "111/0": "bada96051fe068fe", "125/0": "62563ddaa98ecd62",
+    "126/0": "bc8e3808c5f111a7", "128/0": "2ea18b0375c671cd", "129/0": "51b370c9dd2a8060",
+    "133/0": "f4a178b79b3da172", "134/0": "13fc0e5b66f2b1c7", "134/2": "7960a855c0410458",
+    "134/25": "3949599d39f1f34d",
 }
-OLD_ROUTES = ("02726ae7b3d3fa6b", 58)
+RECORDED_ROUTES = ("d834274972c8f9fc", 58)
 
 
 def geometry_digest(ly) -> dict:
@@ -349,10 +387,10 @@ def geometry_digest(ly) -> dict:
     return out
 
 
-def test_geometry_is_the_whole_cell_generators(drawn):
+def test_geometry_is_the_recorded_one(drawn):
     out, ly = drawn
     got = geometry_digest(ly)
-    assert set(got) == set(OLD_GEOMETRY)
-    assert {k: v for k, v in got.items() if OLD_GEOMETRY[k] != v} == {}
+    assert set(got) == set(RECORDED_GEOMETRY)
+    assert {k: v for k, v in got.items() if RECORDED_GEOMETRY[k] != v} == {}
     recs = [json.dumps(r, sort_keys=True) for r in json.loads((out / "routes.json").read_text())]
-    assert (hashlib.sha256("\n".join(sorted(recs)).encode()).hexdigest()[:16], len(recs)) == OLD_ROUTES
+    assert (hashlib.sha256("\n".join(sorted(recs)).encode()).hexdigest()[:16], len(recs)) == RECORDED_ROUTES

@@ -141,3 +141,70 @@ def test_singular_matrix_rule():
     before = ("Warning: singular matrix:  check nodes q.x1.xq4.qnpn13g2#emitter and q.x1.xq4.qnpn13g2#collCI\n"
               "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     assert ngspice.log_errors(before) == []
+
+
+# ---- the warning allow-list: only listed, exact, commented warnings pass
+
+# The three lines a review found passing (each as ngspice 45 prints it; the first two taken from runs
+# of small decks here, the third as the review quoted its form).
+MODEL_ISSUE = ("Warning: Model issue on line 5 :\n  .model dm d is=1e-14 bogusparam=3 ...\n"
+               "unrecognized parameter (bogusparam) - ignored\n")
+NO_MODELNAME = ("warning, can't find model 'nosuchq' from line\n    q1 b a 0 nosuchq\n"
+                "could not find a valid modelname\n")
+UNKNOWN_PARAM = "Warning: unknown parameter (bogus) on line 4 - ignored\n"
+
+
+@pytest.mark.parametrize("text", [MODEL_ISSUE, NO_MODELNAME, UNKNOWN_PARAM])
+def test_the_three_reviewed_warnings_fail(text):
+    bad = ngspice.log_errors("Note: No compatibility mode selected!\n" + text + "ngspice-45 done\n")
+    assert bad, text
+    # each line of them on its own fails too (no single line of the three is let through)
+    for line in text.splitlines():
+        if any(w in line.lower() for w in ("warn", "ignored", "could not find", "unknown", "unrecognized")):
+            assert ngspice.log_errors(line + "\n"), line
+
+
+def test_model_issue_fails_a_real_run():
+    """ngspice exits 0 on a .model line with a parameter it does not know (it prints "Model issue ...
+    ignored"); the run must still fail."""
+    deck = ("* model issue\nV1 a 0 1\nR1 a b 1k\nD1 b 0 dm\n.model dm d is=1e-14 bogusparam=3\n"
+            ".control\nset filetype=binary\nop\nwrite a.raw v(b)\nquit\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimError, match="bogusparam|Model issue"):
+        ngspice.run(deck, run_dir("tests", "ngspice_model_issue"), "deck", outputs=("a.raw",))
+
+
+def test_missing_model_fails_a_real_run():
+    deck = ("* missing model\nV1 a 0 1\nR1 a b 1k\nQ1 b a 0 nosuchq\n"
+            ".control\nset filetype=binary\nop\nwrite a.raw v(b)\nquit\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimError):
+        ngspice.run(deck, run_dir("tests", "ngspice_missing_model"), "deck", outputs=("a.raw",))
+
+
+def test_unlisted_warning_fails_listed_ones_pass():
+    assert ngspice.log_errors("Warning: something new happened\n")
+    assert ngspice.log_errors("WARNING: anything\n")
+    assert ngspice.log_errors("Comments and warnings go to log-file: /x/deck.log\n") == []
+    # a listed pattern matches only in full: text around it makes it unlisted
+    assert ngspice.log_errors("Comments and warnings go to log-file: /x/deck.log and more\n")
+    vmax = "OSDI(debug) n.x1.xbias.xrb.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
+    done = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert ngspice.log_errors(vmax + done) == []
+    assert ngspice.log_errors(vmax)                             # no completed stepping after it
+    assert ngspice.log_errors(done + vmax)                      # stepping before it does not count
+    assert ngspice.log_errors(vmax.replace("vmax", "vmax!") + done)
+    nan = "The temperature limiting function received NaN.\n"
+    assert ngspice.log_errors(nan + done) == []
+    assert ngspice.log_errors(nan)
+    assert ngspice.log_errors("Warning: source stepping failed\n")
+
+
+def test_every_allowed_warning_has_a_comment():
+    """Each entry of ALLOWED_WARNINGS is preceded in the source by a comment saying why it is harmless."""
+    import inspect
+    src = inspect.getsource(ngspice).splitlines()
+    i0 = next(i for i, l in enumerate(src) if l.startswith("ALLOWED_WARNINGS = ["))
+    i1 = next(i for i in range(i0, len(src)) if src[i].strip() == "]")
+    entries = [i for i in range(i0 + 1, i1) if src[i].strip().startswith("(re.compile(")]
+    assert len(entries) == len(ngspice.ALLOWED_WARNINGS)
+    for i in entries:
+        assert src[i - 1].strip().startswith("#"), src[i]

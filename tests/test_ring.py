@@ -131,9 +131,9 @@ def test_ring_exactly_at_width_limit_passes():
 
 def test_ring_too_close_fails_and_at_limit_passes():
     ly, top = new()
-    ring(top, device(top, 0, 0), space=SP - 0.05)
+    ring(top, device(top, 0, 0), space=SP - 0.005)          # one 5 nm grid step inside
     d = one(ly, top)
-    assert any("from TRANS" in v for v in d.violations), d.violations
+    assert any("ring 0.195 um from TRANS" in v for v in d.violations), d.violations
     ly, top = new()
     ring(top, device(top, 0, 0), space=SP)
     assert one(ly, top).ok
@@ -182,3 +182,56 @@ def test_nwell_over_device_fails():
 def test_missing_gds_raises(tmp_path):
     with pytest.raises(rr.RingCheckError):
         rr.check(tmp_path / "none.gds")
+
+
+def ring_uneven(cell, trans: db.DBox, widths: dict, spaces: dict):
+    """A p-tap ring whose four sides have their own widths and spaces to TRANS (sides not named: W, SP)."""
+    sp = {k: spaces.get(k, SP) for k in ("left", "right", "bottom", "top")}
+    wd = {k: widths.get(k, W) for k in ("left", "right", "bottom", "top")}
+    inner = db.DBox(trans.left - sp["left"], trans.bottom - sp["bottom"], trans.right + sp["right"],
+                    trans.top + sp["top"])
+    outer = db.DBox(inner.left - wd["left"], inner.bottom - wd["bottom"], inner.right + wd["right"],
+                    inner.top + wd["top"])
+    bands = {"left": db.DBox(outer.left, inner.bottom, inner.left, inner.top),
+             "right": db.DBox(inner.right, inner.bottom, outer.right, inner.top),
+             "bottom": db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+             "top": db.DBox(outer.left, inner.top, outer.right, outer.top)}
+    for b in bands.values():
+        rect(cell, "Activ", b)
+        rect(cell, "Metal1", b)
+        rect(cell, "pSD", b.enlarged(PSD, PSD))
+        geom.cut_array(cell, "Cont", b, 0.16, 0.18, 0.07)
+    left = bands["left"]
+    geom.pin(cell, "Metal1", "GND", dbox(left.left, left.bottom + 0.5, left.right, left.bottom + 1.5))
+
+
+@pytest.mark.parametrize("a,b", [("left", "right"), ("right", "left"), ("bottom", "top"), ("top", "bottom")])
+def test_least_ring_width_is_reported(a, b):
+    """Two sides narrower than the limit by one and by two 5 nm grid steps: the least width is the one
+    reported, whichever side holds it; one side one step narrow alone fails too."""
+    ly, top = new()
+    ring_uneven(top, device(top, 0, 0), {a: W - 0.005, b: W - 0.010}, {})
+    d = one(ly, top)
+    assert any(v.startswith("ring width 0.49 um") for v in d.violations), d.violations
+    ly, top = new()
+    ring_uneven(top, device(top, 0, 0), {a: W - 0.005, b: W + 0.5}, {})
+    d = one(ly, top)
+    assert any(v.startswith("ring width 0.495 um") for v in d.violations), d.violations
+    ly, top = new()
+    ring_uneven(top, device(top, 0, 0), {a: W, b: W + 0.5}, {})
+    assert one(ly, top).ok
+
+
+@pytest.mark.parametrize("a,b", [("left", "right"), ("right", "left"), ("bottom", "top"), ("top", "bottom")])
+def test_least_ring_spacing_is_reported(a, b):
+    ly, top = new()
+    ring_uneven(top, device(top, 0, 0), {}, {a: SP - 0.005, b: SP - 0.010})
+    d = one(ly, top)
+    assert any("ring 0.19 um from TRANS" in v for v in d.violations), d.violations
+    ly, top = new()
+    ring_uneven(top, device(top, 0, 0), {}, {a: SP - 0.005, b: SP + 0.5})
+    d = one(ly, top)
+    assert any("ring 0.195 um from TRANS" in v for v in d.violations), d.violations
+    ly, top = new()
+    ring_uneven(top, device(top, 0, 0), {}, {a: SP, b: SP + 0.5})
+    assert one(ly, top).ok

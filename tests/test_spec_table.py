@@ -89,3 +89,37 @@ def test_passes_senses_just_past_limits():
     assert not spec.passes(float("nan"), ">=", 0) and not spec.passes(None, "<=", 0)
     with pytest.raises(ValueError):
         spec.passes(1, "=>", 0)
+
+
+def test_conditions_are_the_briefs():
+    """f0 and the k band the benches use are the brief's: "Specification, all at 28 GHz." and
+    "k > 1 from 1 to 100 GHz." (read from the fixture's words, not typed here)."""
+    import re
+    text = (FIX / "specification.md").read_text()
+    f = float(re.search(r"all at (\d+(?:\.\d+)?) GHz", text).group(1))
+    lo, hi = map(float, re.search(r"k > 1 from (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) GHz", text).groups())
+    c = spec.conditions()
+    assert c["f0"] == f * 1e9
+    assert c["k_band"] == (lo * 1e9, hi * 1e9)
+
+
+@pytest.mark.parametrize("edit", [("frequency_ghz", None), ("frequency_ghz", "28"), ("over", "1 - 100 GHz"),
+                                  ("over", None)])
+def test_conditions_unreadable_fail(tmp_path, edit):
+    t = json.loads(spec.TABLE.read_text())
+    key, val = edit
+    if key == "frequency_ghz":
+        if val is None:
+            del t["frequency_ghz"]
+        else:
+            t["frequency_ghz"] = val
+    else:
+        k = next(r for r in t["rows"] if r["id"] == "k")
+        if val is None:
+            del k["over"]
+        else:
+            k["over"] = val
+    p = tmp_path / "table.json"
+    p.write_text(json.dumps(t))
+    with pytest.raises(ValueError):
+        spec.conditions(p)

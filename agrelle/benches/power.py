@@ -1,38 +1,49 @@
-"""Single-tone power sweep at f0 (28 GHz) by transient analysis (ngspice 45 has no harmonic balance).
+"""Single-tone power sweep at f0 by transient analysis (ngspice 45 has no harmonic balance).
 
 One ngspice process per input-power point, each in its own run folder
 build/benches/<tag>/<corner>/pinNNN, at most 3 at a time, one thread each.
 
 Per point: source `VS src 0 sin(0 A f0)` behind `RS` 50 ohm into RFIN, A = sqrt(8*50*Pavail)
 so Pin is the available power of the source; RFOUT loaded by `RL` 50 ohm (the DUT carries
-its own output DC block). `.tran tstep tstop 0 tmax` with tstep = T/samples_per_period and
-tmax = tstep/2; the run covers settle_periods + periods whole periods from the DC operating
-point. ngspice writes the native time points as the first plot of the binary raw file
-tran_data.raw, then `linearize` puts the same vectors on the uniform tstep grid and `write` (with
-`set appendwrite`) adds them as its second plot; read_raw reads both (exactly two plots, every
-vector named, no NaN/inf). The analysed window is the last `periods` periods.
+its own output DC block). `.options reltol=...` and `.tran tstep tstop 0 tmax` with tstep =
+T/samples_per_period (the output grid) and tmax = T/steps_per_period (the time-step cap); the run covers
+whole periods from the DC operating point. ngspice writes the native time points as the first plot of
+the binary raw file tran_data.raw, then `linearize` puts the same vectors on the uniform tstep grid and
+`write` (with `set appendwrite`) adds them as its second plot; read_raw reads both (exactly two plots,
+every vector named, no NaN/inf).
+
+Settling (Numerics): by count of periods with a stop rule. A point first runs min_periods (40) periods;
+the last two windows of 5 periods must agree within 0.02 dB in Pout and 0.5 % in PDC; otherwise it is
+run again twice as long, up to cap_periods (160); past the cap the point fails (BenchError). The
+figures of a point come from its last window.
 
 Figures of a point:
   Pout  = fundamental power in RL, |V1|^2/(2 RL), from the FFT of v(out) over the window
   PDC   = VCC * mean(-i(VCC)) + IBIAS * mean(v(ib)) (every supply), means from FFT bin 0
   gain  = Pout/Pavail (transducer gain, 50-ohm source and load), PAE = (Pout-Pavail)/PDC
-  Vce_peak = max v(x1.<col_node>) over the window on the native time points (emitter at 0)
+  Vce_peak = the greatest over the output devices of max(v(collector) - v(emitter)) over the window
+           on the native time points, at the devices' own terminals (vce_pairs; after extraction the
+           emitter terminal is not ground)
   Pin_del = power actually delivered into RFIN at f0 (must not exceed Pavail)
 Independent checks (raise BenchError beyond rel. tolerance `tol`, default 1 %):
   sum of harmonic powers (FFT, uniform grid) == mean(v(out)^2)/RL (trapezoid, native points)
   PDC from FFT DC bins (uniform grid) == mean(v*i) of both supplies (trapezoid, native points)
   the fundamental from numpy's FFT == a direct DFT sum at f0
-Self-heating: the kit default selft=1 is left on every npn13G2; the thermal node hardly
-moves within the ~0.7 ns of a run, so the transient sees the quiescent-point temperature.
+Self-heating: the kit default selft=1 is left on every npn13G2.
 
-Sweep: Pin = pin_start, pin_start+step, ... until transducer gain is at least
-compression_db below the small-signal gain (= gain of the first point; the first two
-points must agree within ss_tol_db or a flag is raised), or fails after max_points points.
+Sweep (power_sweep): 2 dB steps from -20 dBm while the gain is within 0.25 dB of the first point's,
+0.5 dB steps until 3 dB of compression, then 1 dB steps until one step adds less than 0.05 dB of
+output; the points around OP1dB and P3dB are made at most 0.5 dB apart. Psat is the greatest Pout of
+the sweep, P3dB the output 3 dB into compression, the collector peak the greatest over every point.
+Convergence (convergence): the points the figures are read from are run again with RELTOL ten times
+tighter and twice the periods, and with half the time-step cap; each figure's moves are compared
+with CONVERGENCE_LIMITS (0.05 dB, 0.5 PAE points, 0.05 V).
 """
 from __future__ import annotations
 
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -46,32 +57,48 @@ MAX_WORKERS = 3  # parallel ngspice processes allowed on the shared machine
 RAW_VECS = ["v(out)", "v(vcc)", "i(vcc)", "v(ib)", "v(in)", "i(vs)"]
 
 
+def probe_vectors(vce_pairs) -> list[str]:
+    """The node-voltage vectors the collector-emitter probes need (ground is not a vector)."""
+    out = []
+    for pair in vce_pairs:
+        for n in pair:
+            v = f"v({n})"
+            if n != "0" and v not in out:
+                out.append(v)
+    return out
+
+
 def point_deck(dut, corner, vcc: float, ibias: float, pin_dbm: float, f0: float,
                settle_periods: int, periods: int, samples_per_period: int,
-               col_node: str, rs: float, rl: float) -> str:
+               col_node: str, rs: float, rl: float, reltol: float = 1e-4,
+               steps_per_period: int = 128, vce_pairs=None) -> str:
+    """One transient point. vce_pairs: (collector node, emitter node) of each output device as the
+    bench sees them (x1.<path>.<node>, or 0); default: (x1.<col_node>, 0)."""
     period = 1.0 / f0
     tstep = period / samples_per_period
+    tmax = period / steps_per_period
     tstop = (settle_periods + periods) * period
     amp = rf.source_amplitude(float(rf.dbm_to_w(pin_dbm)), rs)
-    col = f"v(x1.{col_node})"
+    vecs = " ".join(RAW_VECS + probe_vectors(vce_pairs or [(f"x1.{col_node}", "0")]))
     return (
         header(f"agrelle power bench point Pin={pin_dbm:g} dBm available", dut, corner, vcc, ibias)
         + f"VS src 0 dc 0 sin(0 {amp:.12g} {f0:.12g} 0 0 0)\n"
         + f"RS src in {rs:.9g}\n"
         + f"RL out 0 {rl:.9g}\n"
-        + f".tran {tstep:.15g} {tstop:.15g} 0 {tstep / 2:.15g}\n"
+        + f".options reltol={reltol:.6g}\n"
+        + f".tran {tstep:.15g} {tstop:.15g} 0 {tmax:.15g}\n"
         + ".control\nset filetype=binary\nrun\n"
-        + "write tran_data.raw " + " ".join(RAW_VECS + [col]) + "\n"
-        + "linearize " + " ".join(RAW_VECS + [col]) + "\n"
+        + "write tran_data.raw " + vecs + "\n"
+        + "linearize " + vecs + "\n"
         + "set appendwrite\n"
-        + "write tran_data.raw " + " ".join(RAW_VECS + [col]) + "\n"
+        + "write tran_data.raw " + vecs + "\n"
         + "quit\n.endc\n.end\n"
     )
 
 
 def analyse_point(t_raw, raw: dict, t_lin, lin: dict, *, pin_dbm: float, f0: float, ibias: float,
-                  settle_periods: int, periods: int, samples_per_period: int, col_key: str,
-                  rs: float = 50.0, rl: float = 50.0, tol: float = 0.01) -> dict:
+                  settle_periods: int, periods: int, samples_per_period: int, col_key=None,
+                  rs: float = 50.0, rl: float = 50.0, tol: float = 0.01, vce_pairs=None) -> dict:
     """Figures of one point from native (raw) and linearized (lin) waveforms; see module doc."""
     period = 1.0 / f0
     t0, t1 = settle_periods * period, (settle_periods + periods) * period
@@ -113,7 +140,9 @@ def analyse_point(t_raw, raw: dict, t_lin, lin: dict, *, pin_dbm: float, f0: flo
     win = (t_raw >= t0 - 1e-18) & (t_raw <= t1 + 1e-18)
     if not np.any(win):
         raise BenchError("no native time points in the analysed window")
-    vce_peak = float(np.max(raw[col_key][win]))
+    pairs = vce_pairs or [(col_key[2:-1], "0")]
+    vce_peak = max(float(np.max(raw[f"v({c})"][win] - (raw[f"v({e})"][win] if e != "0" else 0.0)))
+                   for c, e in pairs)
     pout_dbm = float(rf.w_to_dbm(pout))
     return {
         "pin_dbm": pin_dbm, "pavail_w": pav, "pout_w": pout, "pout_dbm": pout_dbm,
@@ -125,36 +154,112 @@ def analyse_point(t_raw, raw: dict, t_lin, lin: dict, *, pin_dbm: float, f0: flo
     }
 
 
+@dataclass(frozen=True)
+class Numerics:
+    """How a transient point is run and when it counts as settled.
+
+    reltol: ngspice RELTOL. steps_per_period: the time-step cap is T/steps_per_period.
+    Settling by count of periods with a stop rule: the run is first `min_periods` long; the last two
+    windows of `window` periods must agree within `pout_tol_db` in Pout and `pdc_tol` (relative) in
+    PDC; if not, the run is repeated twice as long, up to `cap_periods`; past the cap the point fails
+    (BenchError), it is never used as it is. The figures come from the last window.
+    """
+    reltol: float = 1e-4
+    steps_per_period: int = 128
+    min_periods: int = 40
+    cap_periods: int = 160
+    window: int = 5
+    pout_tol_db: float = 0.02
+    pdc_tol: float = 0.005
+
+    def tighter(self) -> "Numerics":
+        """Tolerance ten times tighter and twice the periods (start and cap)."""
+        return replace(self, reltol=self.reltol / 10, min_periods=2 * self.min_periods,
+                       cap_periods=2 * self.cap_periods)
+
+    def half_step(self) -> "Numerics":
+        """The time-step cap halved."""
+        return replace(self, steps_per_period=2 * self.steps_per_period)
+
+    def text(self) -> str:
+        return (f"RELTOL {self.reltol:g}, step cap T/{self.steps_per_period}, settled when two successive "
+                f"{self.window}-period windows agree within {self.pout_tol_db:g} dB (Pout) and "
+                f"{100 * self.pdc_tol:g} % (PDC), runs of {self.min_periods} periods doubled up to "
+                f"{self.cap_periods}")
+
+
+def _window_pout_pdc(t_lin, lin: dict, i0: int, i1: int, f0: float, ibias: float, rl: float) -> tuple[float, float]:
+    tw = t_lin[i0:i1]
+    hv = rf.harmonics(tw, lin["v(out)"][i0:i1], f0)
+    pout = abs(hv[1]) ** 2 / (2 * rl)
+    vdc = rf.harmonics(tw, lin["v(vcc)"][i0:i1], f0)[0].real
+    idc = -rf.harmonics(tw, lin["i(vcc)"][i0:i1], f0)[0].real
+    vib = rf.harmonics(tw, lin["v(ib)"][i0:i1], f0)[0].real
+    return pout, vdc * idc + ibias * vib
+
+
+def settled(pout_a: float, pdc_a: float, pout_b: float, pdc_b: float, num: Numerics) -> bool:
+    """True when two successive windows (a, then b) agree within the stop rule's limits."""
+    if not (pout_a > 0 and pout_b > 0 and pdc_a > 0 and pdc_b > 0):
+        return False
+    d_db = abs(10 * np.log10(pout_b / pout_a))
+    d_pdc = abs(pdc_b - pdc_a) / pdc_b
+    return bool(d_db <= num.pout_tol_db and d_pdc <= num.pdc_tol)
+
+
 def run_point(dut, corner: str, *, vcc: float, ibias: float, pin_dbm: float, index: int,
-              f0: float = 28e9, settle_periods: int = 15, periods: int = 5,
-              samples_per_period: int = 64, col_node: str = "col", rs: float = 50.0,
-              rl: float = 50.0, tag: str = "power", tol: float = 0.01) -> dict:
-    """Run and analyse one Pin point of the sweep (vcc already corner-scaled)."""
+              f0: float = 28e9, num: Numerics = Numerics(), samples_per_period: int = 64,
+              col_node: str = "col", rs: float = 50.0, rl: float = 50.0, tag: str = "power",
+              tol: float = 0.01, vce_pairs=None) -> dict:
+    """Run and analyse one Pin point (vcc already corner-scaled), settled by the stop rule of `num`.
+    The peak collector-emitter voltage is the greatest over the output devices of
+    v(collector) - v(emitter) (vce_pairs, see point_deck)."""
     dut = as_dut(dut)
     c = _corners.get(corner)
-    if settle_periods < 0 or periods < 1 or samples_per_period < 8:
-        raise BenchError("need settle_periods >= 0, periods >= 1, samples_per_period >= 8")
+    w = num.window
+    if num.min_periods < 2 * w or num.cap_periods < num.min_periods or samples_per_period < 8 \
+            or num.steps_per_period < samples_per_period:
+        raise BenchError("need min_periods >= 2 windows, cap_periods >= min_periods, samples_per_period "
+                         ">= 8 and a step cap no coarser than the output grid")
     rd = run_dir("benches", tag, c.name, f"pin{index:03d}")
-    deck = point_deck(dut, c, vcc, ibias, pin_dbm, f0, settle_periods, periods,
-                      samples_per_period, col_node, rs, rl)
+    pairs = list(vce_pairs or [(f"x1.{col_node}", "0")])
+    names = RAW_VECS + probe_vectors(pairs)
     t_start = time.perf_counter()
-    log = ngspice.run(deck, rd, "tran", outputs=("tran_data.raw",))
-    _corners.check_temp_in_log(log, c)
-    col_key = f"v(x1.{col_node})"
-    names = RAW_VECS + [col_key]
-    native, uniform = read_results(rd / "tran_data.raw", names, plots=2)
-    if (native.name, uniform.name) != ("Transient Analysis", "Transient Analysis (linearized)"):
-        raise BenchError(f"{rd / 'tran_data.raw'}: plots {native.name!r}, {uniform.name!r}, not the "
-                         f"transient and its linearized copy")
+    total = num.min_periods
+    history = []
+    while True:
+        deck = point_deck(dut, c, vcc, ibias, pin_dbm, f0, total - w, w, samples_per_period,
+                          col_node, rs, rl, reltol=num.reltol, steps_per_period=num.steps_per_period,
+                          vce_pairs=pairs)
+        log = ngspice.run(deck, rd, "tran", outputs=("tran_data.raw",))
+        _corners.check_temp_in_log(log, c)
+        native, uniform = read_results(rd / "tran_data.raw", names, plots=2)
+        if (native.name, uniform.name) != ("Transient Analysis", "Transient Analysis (linearized)"):
+            raise BenchError(f"{rd / 'tran_data.raw'}: plots {native.name!r}, {uniform.name!r}, not the "
+                             f"transient and its linearized copy")
+        t_lin, lin = uniform.scale, {n: uniform.vec(n) for n in names}
+        n_lin = total * samples_per_period + 1
+        if t_lin.size != n_lin:
+            raise BenchError(f"{rd}: linearized run has {t_lin.size} points, expected {n_lin}")
+        m = samples_per_period
+        a = _window_pout_pdc(t_lin, lin, (total - 2 * w) * m, (total - w) * m, f0, ibias, rl)
+        b = _window_pout_pdc(t_lin, lin, (total - w) * m, total * m, f0, ibias, rl)
+        history.append((total, a, b))
+        if settled(*a, *b, num):
+            break
+        if 2 * total > num.cap_periods:
+            d_db = 10 * np.log10(b[0] / a[0]) if a[0] > 0 and b[0] > 0 else float("nan")
+            raise BenchError(f"corner {c.name}, Pin {pin_dbm:g} dBm: not settled within the cap of "
+                             f"{num.cap_periods} periods (last two {w}-period windows differ by "
+                             f"{d_db:+.3f} dB in Pout and {100 * (b[1] - a[1]) / b[1]:+.2f} % in PDC)")
+        total *= 2
     t_raw, raw = native.scale, {n: native.vec(n) for n in names}
-    t_lin, lin = uniform.scale, {n: uniform.vec(n) for n in names}
-    n_lin = (settle_periods + periods) * samples_per_period + 1
-    if t_lin.size != n_lin:
-        raise BenchError(f"{rd}: linearized run has {t_lin.size} points, expected {n_lin}")
     res = analyse_point(t_raw, raw, t_lin, lin, pin_dbm=pin_dbm, f0=f0, ibias=ibias,
-                        settle_periods=settle_periods, periods=periods,
-                        samples_per_period=samples_per_period, col_key=col_key,
-                        rs=rs, rl=rl, tol=tol)
+                        settle_periods=total - w, periods=w, samples_per_period=samples_per_period,
+                        rs=rs, rl=rl, tol=tol, vce_pairs=pairs)
+    res["periods_run"] = total
+    res["settle_history"] = [(n, float(rf.w_to_dbm(a[0])), a[1], float(rf.w_to_dbm(b[0])), b[1])
+                             for n, a, b in history]
     res["run_dir"] = rd
     res["seconds"] = time.perf_counter() - t_start
     return res
@@ -189,59 +294,167 @@ def compression_point(pin_dbm, gain_db, gain_ss_db: float, drop_db: float = 1.0)
     return float(p), float(p + target)
 
 
-def power_sweep(dut, corner: str = "typ", *, vcc: float, ibias: float, f0: float = 28e9,
-                pin_start_dbm: float = -20.0, pin_step_db: float = 1.0, max_points: int = 40,
-                compression_db: float = 3.0, workers: int = 3, settle_periods: int = 15,
-                periods: int = 5, samples_per_period: int = 64, col_node: str = "col",
-                rs: float = 50.0, rl: float = 50.0, tag: str = "power", tol: float = 0.01,
-                ss_tol_db: float = 0.1) -> dict:
-    """Sweep Pin for one corner until compression_db of compression; return the figures.
+def bracket(pin_dbm, gain_db, gain_ss_db: float, drop_db: float) -> tuple[int, int]:
+    """Indices of the last point above and the first point at or below gain_ss_db - drop_db."""
+    g = np.asarray(gain_db, dtype=float)
+    below = np.flatnonzero(g <= gain_ss_db - drop_db)
+    if below.size == 0 or below[0] == 0:
+        raise BenchError(f"no bracket of {drop_db} dB compression")
+    return int(below[0]) - 1, int(below[0])
 
-    vcc is the nominal supply (scaled here by the corner). Points run in batches of
-    `workers` (<= 3) parallel ngspice processes; points of the last batch beyond the one
-    that reached compression are kept in the table. Returned keys:
-      corner, vcc, ibias, f0, gain_ss_db, ss_delta_db, flags (list of str),
-      ip1db_dbm, op1db_dbm, psat_dbm, psat_pin_dbm, pin_top_dbm, compression_top_db,
-      pae_peak_pct, pae_peak_pin_dbm, vce_peak_v, vce_peak_pin_dbm, table (list of point
-      dicts: pin_dbm, pout_dbm, gain_db, pdc_w, pae_pct, vce_peak_v and the check values),
-      points, settle_periods, periods, samples_per_period, seconds.
+
+# Sweep plan (Pin in dBm): coarse steps while the gain is within COARSE_UNTIL_DB of the first
+# point's, FINE steps until 3 dB of compression, then SAT steps until the output stops rising.
+COARSE_DB, FINE_DB, SAT_DB = 2.0, 0.5, 1.0
+COARSE_UNTIL_DB = 0.25
+STOP_RISE_DB = 0.05     # the output "stops rising": one SAT step (1 dB more drive) adds less than this
+
+
+def power_sweep(dut, corner: str = "typ", *, vcc: float, ibias: float, f0: float = 28e9,
+                pin_start_dbm: float = -20.0, pin_cap_dbm: float = 20.0, max_points: int = 80,
+                workers: int = 2, num: Numerics = Numerics(), samples_per_period: int = 64,
+                col_node: str = "col", rs: float = 50.0, rl: float = 50.0, tag: str = "power",
+                tol: float = 0.01, ss_tol_db: float = 0.1, check: bool = True, vce_pairs=None) -> dict:
+    """Sweep Pin for one corner until the output stops rising; return the figures.
+
+    vcc is the nominal supply (scaled here by the corner). Plan: from pin_start_dbm in COARSE_DB steps
+    while the gain is within COARSE_UNTIL_DB of the first point's, then FINE_DB steps until 3 dB of
+    compression, then SAT_DB steps until one step adds less than STOP_RISE_DB of output (or the
+    output falls): Psat is the greatest Pout of the whole sweep. Past pin_cap_dbm or max_points
+    without that, the sweep fails. The two points around OP1dB and around P3dB are then made at most
+    FINE_DB apart (points filled in where a coarse step jumped past). Points run in batches of
+    `workers` (<= 3) ngspice processes. With check=True, convergence() re-runs the points the figures
+    are read from with the tolerance ten times tighter and twice the periods, and with half the time
+    step (key "convergence").
     """
     if not 1 <= workers <= MAX_WORKERS:
         raise BenchError(f"workers must be 1..{MAX_WORKERS}, not {workers}")
-    if max_points < 2 or pin_step_db <= 0:
-        raise BenchError("need max_points >= 2 and a positive Pin step")
+    if max_points < 3:
+        raise BenchError("need max_points >= 3")
     dut = as_dut(dut)
     c = _corners.get(corner)
     v = c.vcc(vcc)
-    kw = dict(vcc=v, ibias=ibias, f0=f0, settle_periods=settle_periods, periods=periods,
-              samples_per_period=samples_per_period, col_node=col_node, rs=rs, rl=rl,
-              tag=tag, tol=tol)
+    kw = dict(vcc=v, ibias=ibias, f0=f0, samples_per_period=samples_per_period, col_node=col_node,
+              rs=rs, rl=rl, tag=tag, tol=tol, vce_pairs=vce_pairs)
     t_start = time.perf_counter()
-    table: list[dict] = []
-    done = False
+    pts: dict[float, dict] = {}
+    index = iter(range(10 ** 6))
+
+    def run_many(pins, pool):
+        futs = [pool.submit(run_point, dut, c.name, pin_dbm=p, index=next(index), num=num, **kw)
+                for p in pins]
+        for p, fu in zip(pins, futs):
+            pts[p] = fu.result()
+
+    def phase(t):
+        g0 = t[0]["gain_db"]
+        comp = g0 - t[-1]["gain_db"]
+        if comp < COARSE_UNTIL_DB:
+            return "coarse"
+        if comp < 3.0:
+            return "fine"
+        return "sat"
+
+    stop = None
+    capped = False
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        k = 0
-        while k < max_points and not done:
-            batch = list(range(k, min(k + workers, max_points)))
-            futs = [pool.submit(run_point, dut, c.name, pin_dbm=pin_start_dbm + i * pin_step_db,
-                                index=i, **kw) for i in batch]
-            table.extend(f.result() for f in futs)
-            k = batch[-1] + 1
-            g_ss = table[0]["gain_db"]
-            done = any(p["gain_db"] <= g_ss - compression_db for p in table)
-    if not done:
-        g = [p["gain_db"] for p in table]
-        raise BenchError(f"corner {c.name}: no {compression_db} dB compression within {max_points} "
-                         f"points up to Pin {table[-1]['pin_dbm']:g} dBm (gain {g[0]:.2f} -> {g[-1]:.2f} dB)")
-    return {"corner": c.name, "vcc": v, "ibias": ibias, "f0": f0, **sweep_figures(table, ss_tol_db),
-        "table": table, "points": len(table), "settle_periods": settle_periods,
-        "periods": periods, "samples_per_period": samples_per_period,
-        "seconds": time.perf_counter() - t_start,
-    }
+        nxt = [pin_start_dbm + i * COARSE_DB for i in range(max(workers, 2))]
+        while stop is None:
+            if len(pts) + len(nxt) > max_points or max(nxt) > pin_cap_dbm + 1e-9:
+                t = [pts[p] for p in sorted(pts)]
+                if phase(t) != "sat":
+                    raise BenchError(
+                        f"corner {c.name}: no 3 dB of compression by Pin {t[-1]['pin_dbm']:g} dBm after "
+                        f"{len(t)} points (cap Pin {pin_cap_dbm:g} dBm, {max_points} points; gain "
+                        f"{t[0]['gain_db']:.2f} -> {t[-1]['gain_db']:.2f} dB)")
+                capped = True      # the output still rises at the cap: Psat is not reached (see below)
+                break
+            run_many(nxt, pool)
+            t = [pts[p] for p in sorted(pts)]
+            ph = phase(t)
+            if ph == "sat":
+                sat = [p for p in t if p["gain_db"] <= t[0]["gain_db"] - 3.0]
+                # one SAT step after 3 dB of compression at least, then stop when the output stops rising
+                for a, b in zip(sat, sat[1:]):
+                    if b["pin_dbm"] - a["pin_dbm"] >= SAT_DB - 1e-9 and b["pout_dbm"] - a["pout_dbm"] < STOP_RISE_DB:
+                        stop = b["pin_dbm"]
+                        break
+            step = {"coarse": COARSE_DB, "fine": FINE_DB, "sat": SAT_DB}[ph]
+            top = t[-1]["pin_dbm"]
+            nxt = [top + (i + 1) * step for i in range(workers)]
+        # fill in around OP1dB and P3dB so that the bracketing points are at most FINE_DB apart
+        for drop in (1.0, 3.0):
+            while True:
+                t = [pts[p] for p in sorted(pts)]
+                i, j = bracket([p["pin_dbm"] for p in t], [p["gain_db"] for p in t], t[0]["gain_db"], drop)
+                a, b = t[i]["pin_dbm"], t[j]["pin_dbm"]
+                if b - a <= FINE_DB + 1e-9:
+                    break
+                n = int(np.ceil((b - a) / FINE_DB - 1e-9))
+                run_many([a + k * (b - a) / n for k in range(1, n)], pool)
+    table = [pts[p] for p in sorted(pts)]
+    out = {"corner": c.name, "vcc": v, "ibias": ibias, "f0": f0, **sweep_figures(table, ss_tol_db),
+           "table": table, "points": len(table), "numerics": num, "numerics_text": num.text(),
+           "samples_per_period": samples_per_period, "stop_pin_dbm": stop, "psat_reached": not capped,
+           "stop_rule": (f"Pin raised in {SAT_DB:g} dB steps past 3 dB of compression until one step adds "
+                         f"less than {STOP_RISE_DB:g} dB of output: "
+                         + (f"stopped at Pin {stop:g} dBm" if not capped else
+                            f"NOT REACHED: the output still rises at the cap, Pin {table[-1]['pin_dbm']:g} dBm "
+                            f"(+{table[-1]['pout_dbm'] - table[-2]['pout_dbm']:.3f} dB over the last step); "
+                            f"Psat is not a figure of this sweep"))}
+    if check:
+        out["convergence"] = convergence(dut, c.name, table, num, ss_tol_db=ss_tol_db, workers=workers, **kw)
+        if capped:
+            out["convergence"]["converged"]["psat_dbm"] = False
+    out["seconds"] = time.perf_counter() - t_start
+    return out
+
+
+# Figures of a sweep that convergence() checks, with their limits: ten times tighter tolerance and twice
+# the periods, or half the time step, may move a figure by at most this much.
+CONVERGENCE_LIMITS = {"gain_ss_db": 0.05, "op1db_dbm": 0.05, "p3db_dbm": 0.05, "psat_dbm": 0.05,
+                      "pae_peak_pct": 0.5, "vce_peak_v": 0.05}
+
+
+def read_points(table: list[dict], ss_tol_db: float = 0.1) -> list[int]:
+    """Indices of the points the judged figures are read from: the first (small-signal gain), the two
+    around OP1dB and around P3dB, and the points of the greatest Pout, PAE and Vce with their two
+    neighbours (so that a re-run in which a neighbour overtakes is seen)."""
+    pin = [p["pin_dbm"] for p in table]
+    gain = [p["gain_db"] for p in table]
+    idx = {0}
+    for drop in (1.0, 3.0):
+        idx |= set(bracket(pin, gain, gain[0], drop))
+    for key in ("pout_dbm", "pae_pct", "vce_peak_v"):
+        k = int(np.argmax([p[key] for p in table]))
+        idx |= {j for j in (k - 1, k, k + 1) if 0 <= j < len(table)}   # a neighbour may take the lead
+    return sorted(idx)
+
+
+def convergence(dut, corner: str, table: list[dict], num: Numerics, *, ss_tol_db: float = 0.1,
+                workers: int = 2, **kw) -> dict:
+    """Re-run the points the figures are read from (read_points) with num.tighter() and with
+    num.half_step(); the figures of the table with those points replaced, their moves against the
+    sweep's own, and per figure whether both moves are within CONVERGENCE_LIMITS."""
+    base = sweep_figures(table, ss_tol_db)
+    idx = read_points(table, ss_tol_db)
+    out = {"points": [table[i]["pin_dbm"] for i in idx], "limits": dict(CONVERGENCE_LIMITS)}
+    tag = kw.pop("tag")
+    for name, n2 in (("tight", num.tighter()), ("half_step", num.half_step())):
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futs = {i: pool.submit(run_point, dut, corner, pin_dbm=table[i]["pin_dbm"], index=i,
+                                   num=n2, tag=f"{tag}_{name}", **kw) for i in idx}
+            t2 = [futs[i].result() if i in futs else p for i, p in enumerate(table)]
+        f2 = sweep_figures(t2, ss_tol_db)
+        out[name] = {"numerics": n2.text(), "figures": {k: f2[k] for k in CONVERGENCE_LIMITS},
+                     "moves": {k: f2[k] - base[k] for k in CONVERGENCE_LIMITS}}
+    out["converged"] = {k: all(abs(out[n]["moves"][k]) <= lim for n in ("tight", "half_step"))
+                        for k, lim in CONVERGENCE_LIMITS.items()}
+    return out
 
 
 def sweep_figures(table: list[dict], ss_tol_db: float = 0.1) -> dict:
-    """The judged figures of a sweep table: small-signal gain (the lowest Pin's), OP1dB, Psat (the
+    """The judged figures of a sweep table: small-signal gain (the lowest Pin's), OP1dB, P3dB, Psat (the
     greatest Pout), peak PAE (the greatest PAE) and the peak collector voltage (the greatest), each
     with the Pin where it occurs. Greatest values are taken over every point, wherever they sit."""
     if len(table) < 2:
@@ -258,12 +471,16 @@ def sweep_figures(table: list[dict], ss_tol_db: float = 0.1) -> dict:
         flags.append(f"small-signal gain not settled: first two points differ by {ss_delta:+.3f} dB "
                      f"(> {ss_tol_db} dB); start the sweep lower")
     ip1, op1 = compression_point(pin, gain, g_ss, 1.0)
+    try:
+        ip3, op3 = compression_point(pin, gain, g_ss, 3.0)
+    except BenchError:
+        ip3 = op3 = float("nan")
     i_sat = int(np.argmax(pout))
     i_pae = int(np.argmax([p["pae_pct"] for p in table]))
     i_vce = int(np.argmax([p["vce_peak_v"] for p in table]))
     return {
         "gain_ss_db": g_ss, "ss_delta_db": ss_delta, "flags": flags,
-        "ip1db_dbm": ip1, "op1db_dbm": op1,
+        "ip1db_dbm": ip1, "op1db_dbm": op1, "ip3db_dbm": ip3, "p3db_dbm": op3,
         "psat_dbm": float(pout[i_sat]), "psat_pin_dbm": float(pin[i_sat]),
         "pin_top_dbm": float(pin[-1]), "compression_top_db": float(g_ss - gain[-1]),
         "pae_peak_pct": float(table[i_pae]["pae_pct"]), "pae_peak_pin_dbm": float(pin[i_pae]),
@@ -272,10 +489,27 @@ def sweep_figures(table: list[dict], ss_tol_db: float = 0.1) -> dict:
 
 
 def format_table(res: dict) -> str:
-    """The per-point table as text: Pin, Pout, gain, PDC, PAE, Vce_peak."""
-    rows = [f"{'Pin dBm':>8} {'Pout dBm':>9} {'gain dB':>8} {'PDC mW':>8} {'PAE %':>7} {'Vce_pk V':>8}"]
+    """The per-point table as text: Pin, Pout, gain, PDC, PAE, Vce_peak, periods run."""
+    rows = [f"{'Pin dBm':>8} {'Pout dBm':>9} {'gain dB':>8} {'PDC mW':>8} {'PAE %':>7} {'Vce_pk V':>8} {'periods':>7}"]
     for p in res["table"]:
         rows.append(f"{p['pin_dbm']:8.2f} {p['pout_dbm']:9.3f} {p['gain_db']:8.3f} "
-                    f"{1e3 * p['pdc_w']:8.3f} {p['pae_pct']:7.2f} {p['vce_peak_v']:8.3f}")
+                    f"{1e3 * p['pdc_w']:8.3f} {p['pae_pct']:7.2f} {p['vce_peak_v']:8.3f} {p.get('periods_run', 0):7d}")
+    if "numerics_text" in res:
+        rows.append(f"numerics: {res['numerics_text']}")
+        rows.append(f"sweep: {res['stop_rule']}")
+    return "\n".join(rows)
+
+
+def format_convergence(res: dict) -> str:
+    """The convergence re-runs as text: each figure at the sweep's step, its moves, converged or not."""
+    c = res.get("convergence")
+    if not c:
+        return "convergence: not checked"
+    rows = [f"convergence: points re-run at Pin {', '.join(f'{p:g}' for p in c['points'])} dBm",
+            f"  tight: {c['tight']['numerics']}", f"  half_step: {c['half_step']['numerics']}",
+            f"{'figure':>14} {'at step':>9} {'tight':>9} {'half step':>9} {'limit':>6}  converged"]
+    for k, lim in c["limits"].items():
+        rows.append(f"{k:>14} {res[k]:9.3f} {c['tight']['figures'][k]:9.3f} {c['half_step']['figures'][k]:9.3f} "
+                    f"{lim:6.2f}  {'yes' if c['converged'][k] else 'NO'}")
     return "\n".join(rows)
 

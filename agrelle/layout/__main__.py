@@ -38,15 +38,16 @@ def draw_with_klayout(block: str, out: Path | str | None = None, timeout_s: int 
     """Draw `block` into `out` under klayout -zz. Returns seconds. Raises LayoutError when klayout is
     missing or the drawing fails (its log's tail in the message)."""
     from agrelle import blocks
-    from agrelle.paths import BUILD, kit_root
+    from agrelle.paths import BUILD, kit_root, private_home
     blocks.desc(block)
     blocks.module(block, "layout")           # fails here when the block has no generator
     exe = shutil.which("klayout")
     if exe is None:
         raise LayoutError("klayout is not on PATH: the layout needs the kit's PCells inside KLayout")
-    env = dict(os.environ, KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
     out = Path(out) if out else out_dir(block)
     out.mkdir(parents=True, exist_ok=True)
+    # KLayout's own HOME beside the output folder (not in it: the folder holds the outputs only)
+    env = dict(private_home(out.parent / f".{out.name}_klayout"), KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
     files = [out / f.format(block=block) for f in OUTPUTS]
     for p in files:
         if p.exists():
@@ -96,4 +97,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from .. import cli as _cli
+    sys.exit(_cli.guarded("LAYOUT", main))

@@ -225,6 +225,13 @@ class BlockLayout:
                 return routes.class_of(g.CLASSES, dev, t)
         return None
 
+    def currents(self) -> dict:
+        """{class: (peak mA, DC mA)} from the top block's design file (routes.class_currents)."""
+        try:
+            return routes.class_currents(self.designs)
+        except ValueError as e:
+            raise LayoutError(f"{self.name}: {e}") from e
+
     def terminal_nets(self) -> dict:
         from agrelle import blocks
         return routes.terminal_nets(blocks.circuits(self.name, self.designs), self.name)
@@ -232,7 +239,7 @@ class BlockLayout:
     def check(self) -> list[str]:
         probs = [f"spiral keep-out: {p}" for p in check_keepout(self.cell, self.all_spirals())]
         probs += [f"routes: {p}" for p in routes.check_routes(self.records(), self.terminal_nets(),
-                                                               self.classify)]
+                                                               self.classify, self.currents())]
         return probs
 
     def draw_pins(self) -> None:
@@ -265,7 +272,7 @@ class BlockLayout:
             "children": {ch.inst: {"block": ch.gen.name, "trans": trans_dict(ch.trans)} for ch in self.children},
             "size_um": [round(bb.width(), 3), round(bb.height(), 3)],
             "bbox": [bb.left, bb.bottom, bb.right, bb.top],
-            "currents_mA_peak_dc": routes.I_CLASS_MA, "J_mA_per_um": routes.J_MA_PER_UM,
+            "currents_mA_peak_dc": self.currents(), "J_mA_per_um": routes.J_MA_PER_UM,
             "J_mA_per_cut": routes.J_MA_PER_CUT})
         return out
 

@@ -5,7 +5,8 @@ autorun registers the SG13_dev PCells), never from the venv:
       klayout -zz -n sg13g2 -r agrelle/layout/draw.py -rd block=<name> -rd out=<dir> [-rd build=<dir>]
 
 Reads the design records of the block and everything under it (agrelle.blocks.load_designs: each
-<build>/<block>/design.json; `build` defaults to $AGRELLE_BUILD or build/), runs the block's
+<build>/<block>/design.json; `build` defaults to $AGRELLE_BUILD or build/) and of the top blocks that
+hold it (their records carry the currents the wires are sized for), runs the block's
 generator (blocks/<block>/layout.py, class Layout) as the top cell, and writes into `out`:
 <block>.gds, routes.json (agrelle.layout.wires), layout.json (the block's facts: ports, extents,
 interface values, devices, spirals, net labels, pins, size). `python -m agrelle.layout --block <name>`
@@ -26,6 +27,11 @@ def draw(block: str, out: Path, build: Path | None = None) -> dict:
     from agrelle import blocks
     from agrelle.layout import kitcells
     records = blocks.load_designs(block, build)
+    from agrelle import design as _design
+    from agrelle.layout import routes
+    for t in routes.tops_holding(block):          # the tops' records carry the currents wires are sized for
+        if t not in records:
+            records[t] = _design.load(blocks.design_class(t), blocks.design_path(t, build))
     gen_cls = blocks.module(block, "layout").Layout
     ly = kitcells.new_layout()
     gen = gen_cls(ly, records).build(as_top=True)

@@ -4,13 +4,14 @@ Current density: SG13G2 Process Specification Rev. 1.2, 2.15 Maximum Current Den
 105 C, DC): JMAXM1 1 mA/um (w > 0.36 um), JMAXM2..5 2 mA/um (w > 0.3 um), JMAXM6 (TopMetal1)
 15 mA/um, JMAXM7 (TopMetal2) 16 mA/um; per cut: Cont 0.3, Via1..Via4 0.4, TopVia1 1.4, TopVia2 10 mA.
 
-Currents the wires are sized for (mA peak, DC), by class of terminal. From the project brief:
-collector and emitter paths of the core up to ~70 mA peak and ~25 mA DC at full drive, VCC the same;
-base and bias a few mA at most. The output side (CS, LO, CDEC, RFOUT) carries RF only (no DC), taken
-as large as the collector peak. Every wire is sized so that its PEAK current stays within the
-specification's DC electromigration density (a margin of ~2.8 on the DC figure for the core; for
-RF-only wires the DC limit is applied to the RF peak, which is stricter than the specification
-asks). Which class a terminal is in is said by the block that owns the device
+Currents the wires are sized for (mA peak, DC), by class of terminal, from the top block's design file
+(its hand analysis computes them; class_currents reads them): "core" (collector, emitter, VCC, GND
+paths) the core's peak collector current and its DC at the OP1dB target drive; "rf_out" (CS, LO, CDEC,
+RFOUT: RF only, no DC) taken as large as the collector peak; "input" (RFIN, the match, MIN, BASE) the
+peak RF current into the match output at that drive; "bias" the DC of IBIAS plus the core's base DC.
+Every wire is sized so that its PEAK current stays within the specification's DC electromigration
+density (for RF-only wires the DC limit is applied to the RF peak, which is stricter than the
+specification asks). Which class a terminal is in is said by the block that owns the device
 (blocks/<block>/layout.py CLASSES, PIN_CLASSES).
 """
 from __future__ import annotations
@@ -21,7 +22,38 @@ J_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Meta
                "TopMetal1": 15.0, "TopMetal2": 16.0}
 J_MA_PER_CUT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
                 "TopVia1": 1.4, "TopVia2": 10.0}
-I_CLASS_MA = {"core": (70.0, 25.0), "rf_out": (70.0, 0.0), "input": (5.0, 5.0), "bias": (3.0, 3.0)}
+CLASSES = ("core", "rf_out", "input", "bias")
+CURRENT_FIELDS = ("i_core_peak", "i_core_dc", "i_input_peak", "i_bias_dc")
+
+
+def class_currents(records: dict) -> dict[str, tuple[float, float]]:
+    """{class: (peak mA, DC mA)} from the design records among `records` ({block: Design}) that carry
+    the CURRENT_FIELDS (top blocks' records). A block shared by several tops is sized for the greatest
+    of each current over them. Raises ValueError when no record carries them or a current is not a
+    positive number."""
+    holders = [(b, r) for b, r in records.items() if all(hasattr(r, f) for f in CURRENT_FIELDS)]
+    if not holders:
+        raise ValueError(f"no design record carries the layout currents {CURRENT_FIELDS} (a top "
+                         f"block's design file does; records given: {sorted(records)})")
+    out: dict[str, tuple[float, float]] = {}
+    for b, r in holders:
+        v = {f: getattr(r, f) for f in CURRENT_FIELDS}
+        bad = {f: x for f, x in v.items() if not (isinstance(x, (int, float)) and x > 0)}
+        if bad:
+            raise ValueError(f"{b}'s design: layout currents not positive numbers: {bad}")
+        pk, dc, inp, bias = (1e3 * v[f] for f in CURRENT_FIELDS)
+        mine = {"core": (pk, dc), "rf_out": (pk, 0.0), "input": (inp, 0.0), "bias": (bias, bias)}
+        for k, (a, c) in mine.items():
+            o = out.get(k, (a, c))
+            out[k] = (max(o[0], a), max(o[1], c))
+    return out
+
+
+def tops_holding(block: str) -> list[str]:
+    """The blocks that are no other block's child and have `block` under them (itself included)."""
+    from agrelle import blocks
+    kids = {c["block"] for n in blocks.names() for c in blocks.desc(n)["children"]}
+    return [t for t in blocks.names() if t not in kids and block in blocks.under(t)]
 
 
 def class_of(table: dict, dev: str, term: str) -> str | None:
@@ -47,11 +79,12 @@ def terminal_nets(blocks: dict, top: str) -> dict[str, str]:
     return out
 
 
-def check_routes(routes: list[dict], terms: dict[str, str], classify) -> list[str]:
+def check_routes(routes: list[dict], terms: dict[str, str], classify, currents: dict) -> list[str]:
     """Sanity of routes.json records: known terminal on its net (terms: terminal_nets), carried
     terminals known and on the net, length > 5 um, positive width, a metal layer, the points' length
     equal to length_um, and the width (summed over a parallel group) enough for the terminal's peak
-    current (I_CLASS_MA of classify(terminal), times `share`). Returns the problems (empty = sane)."""
+    current (currents[classify(terminal)], class_currents, times `share`). Returns the problems
+    (empty = sane)."""
     probs = []
     groups: dict[str, list[dict]] = {}
     for i, r in enumerate(routes):
@@ -87,10 +120,10 @@ def check_routes(routes: list[dict], terms: dict[str, str], classify) -> list[st
         if r0.get("terminal") not in terms:
             continue                     # reported above
         cls = classify(r0["terminal"])
-        if cls not in I_CLASS_MA:
+        if cls not in currents:
             probs.append(f"{r0['terminal']}: no current class (got {cls!r})")
             continue
-        need = I_CLASS_MA[cls][0] * r0.get("share", 1.0)
+        need = currents[cls][0] * r0.get("share", 1.0)
         have = sum(r["width_um"] * J_MA_PER_UM.get(r["layer"], 0.0) for r in rs)
         if have + 1e-9 < need:
             probs.append(f"{r0['terminal']} ({r0['net']}, {'+'.join(r['layer'] for r in rs)}): "

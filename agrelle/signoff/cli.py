@@ -130,4 +130,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from .. import cli as _cli
+    sys.exit(_cli.guarded("SIGNOFF", main))

@@ -264,7 +264,7 @@ def expected_tables(drc_dir: Path) -> list[str]:
 
 def run(gds: Path | str, topcell: str, run_dir: Path | str, mp: int = 2,
         timeout_s: int = 4 * 3600) -> DrcResult:
-    from ..paths import kit_root  # kit needed only here
+    from ..paths import kit_root, private_home  # kit needed only here
 
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
@@ -292,7 +292,8 @@ def run(gds: Path | str, topcell: str, run_dir: Path | str, mp: int = 2,
     t0 = time.time()
     with open(run_dir / STDOUT, "w") as out:
         try:
-            p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir, timeout=timeout_s)
+            p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir, timeout=timeout_s,
+                               env=private_home(run_dir))
         except subprocess.TimeoutExpired:
             raise DrcError(f"run_drc.py timed out after {timeout_s} s") from None
     res = parse(run_dir, topcell)

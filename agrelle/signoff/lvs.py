@@ -327,7 +327,7 @@ def parse(run_dir: Path | str, layout_stem: str | None = None, topcell: str | No
 
 def run(gds: Path | str, netlist: Path | str, topcell: str, run_dir: Path | str,
         timeout_s: int = 4 * 3600, allowed_blackboxes: tuple[str, ...] = ()) -> LvsResult:
-    from ..paths import kit_root
+    from ..paths import kit_root, private_home
 
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     for p in (gds, netlist):
@@ -351,7 +351,8 @@ def run(gds: Path | str, netlist: Path | str, topcell: str, run_dir: Path | str,
     t0 = time.time()
     with open(run_dir / STDOUT, "w") as out:
         try:
-            p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir, timeout=timeout_s)
+            p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir, timeout=timeout_s,
+                               env=private_home(run_dir))
         except subprocess.TimeoutExpired:
             raise LvsError(f"run_lvs.py timed out after {timeout_s} s") from None
     if p.returncode != 0:

@@ -49,7 +49,7 @@ import subprocess
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
-from ..paths import REPO, kit_root
+from ..paths import REPO, kit_root, private_home
 
 KPEX_VERSION = "0.6.12"
 SUBSTRATE = "SUBSTRATE"            # the name parse_caps gives kpex's substrate net
@@ -147,7 +147,7 @@ def run(gds: Path | str, topcell: str, run_dir: Path | str, *, threads: int = 2,
     cmd = [str(kpex), "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC",
            "--blackbox", "y", "--threads", str(threads), "--cache-lvs", "n",
            "--gds", str(gds), "--cell", topcell, "--out-dir", str(out_base)]
-    env = dict(os.environ, PDK="ihp-sg13g2", KPEX_KLAYOUT_EXE=klayout)
+    env = dict(private_home(run_dir), KPEX_KLAYOUT_EXE=klayout)
     env.setdefault("MPLCONFIGDIR", str(run_dir / ".mplconfig"))
     console = run_dir / "kpex_console.log"
     try:

@@ -40,7 +40,7 @@ from .design import Design
 
 NAME = "pa_ab"
 HERE = Path(__file__).resolve().parent
-F0 = 28e9                       # specification frequency (Agrelle product brief, "Specification")
+F0 = spec.conditions()["f0"]    # specification frequency, read from the specification table
 VCC = 1.5                       # supply, issue 2 ("VCC 1.5 V"); below BVCBO, see spec row vce_peak
 PSAT_TARGET_DBM = spec.row("psat").limit          # Ropt is chosen for the Psat row's power
 OP1DB_MARGIN_DB = 2.0           # sizing margin above the OP1dB row's limit
@@ -228,6 +228,31 @@ def backannotate_y(top: post.Top, par, run, roles, vcc, out_devs, cout, gout) ->
     return ba.load_y(top, par, run, roles, vcc, out_devs, cout, gout, F0)
 
 
+def class_ab_dc(ipk: float, icq: float) -> float:
+    """DC term of the collector current Icq + Ia cos(theta) clipped at 0, with Icq + Ia = Ipk:
+    (Icq phi + Ia sin phi) / pi, phi = arccos(-Icq / Ia) the half conduction angle."""
+    ia = ipk - icq
+    if not (ia > 0 and icq >= 0):
+        raise ValueError(f"Ipk {ipk} and Icq {icq}: need Ipk > Icq >= 0")
+    phi = math.acos(max(-1.0, -icq / ia))
+    return (icq * phi + ia * math.sin(phi)) / math.pi
+
+
+def layout_currents(ipk: float, icq: float, pout_w: float, zin_min: complex, ib_q: float,
+                    ibias: float) -> dict:
+    """The currents the layout's wires are sized for, at the OP1dB target drive (Pout = pout_w): core
+    peak Ipk and DC (class_ab_dc); input peak sqrt(2 Pin / Re Zin(MIN)) with Pin = Pout over the
+    specification's least gain; bias IBIAS plus the base DC at that drive (core DC / beta, beta =
+    Icq / Ib at the quiescent point)."""
+    idc = class_ab_dc(ipk, icq)
+    pin = pout_w / 10 ** (spec.row("gain_ss").limit / 10)
+    if not zin_min.real > 0:
+        raise ValueError(f"Re Zin(MIN) = {zin_min.real} ohm")
+    beta = icq / ib_q
+    return {"i_core_peak": ipk, "i_core_dc": idc, "i_input_peak": math.sqrt(2 * pin / zin_min.real),
+            "i_bias_dc": ibias + idc / beta}
+
+
 # ---------------------------------------------------------------- the whole analysis
 def analyse(run: Path) -> tuple[dict, list, list]:
     """Every block's design record, the figure records and the report lines (module docstring)."""
@@ -263,7 +288,8 @@ def analyse(run: Path) -> tuple[dict, list, list]:
     load = load_an.design(ropt, cb["cout"], cb["gout"], F0, say)
     bias = bias_an.design(F0, say)
     recs = {"pa_in": in_an.start(), "pa_bias": bias, "pa_core": core, "pa_ab_load": load,
-            NAME: Design(vcc=VCC, ibias=0.0, icq_target=icq, ropt=ropt, vk=vk, backannotated_from=None)}
+            NAME: Design(vcc=VCC, ibias=0.0, icq_target=icq, ropt=ropt, vk=vk, backannotated_from=None,
+                         i_core_peak=ipk, i_core_dc=0.0, i_input_peak=0.0, i_bias_dc=0.0)}
     circuits = blocks.circuits(NAME, recs)
     ratio = core.n_dev * core.nx / bias.qref_nx
     tb = bias_an.tune_ibias(lambda ib: mirror_icq(circuits, recs[NAME], ib, run / "ibias"), icq, ratio)
@@ -273,6 +299,12 @@ def analyse(run: Path) -> tuple[dict, list, list]:
     zin = zin_at_min(blocks.circuits(NAME, recs), recs[NAME], run / "zin")
     say(f"Zin at MIN (into RB||CB, base, with the load and 50-ohm RFOUT) = {zin.real:.2f} {zin.imag:+.2f}j ohm  [ngspice AC]")
     recs["pa_in"] = in_an.design(zin, F0, say)
+    cur = layout_currents(ipk, icq, p1, zin, cb["ib"], recs[NAME].ibias)
+    recs[NAME] = dataclasses.replace(recs[NAME], **cur)
+    say(f"currents the layout is sized for: core {cur['i_core_peak'] * 1e3:.1f} mA peak (Ipk), "
+        f"{cur['i_core_dc'] * 1e3:.1f} mA DC (clipped class-AB waveform, Icq = {icq * 1e3:.1f} mA); input "
+        f"{cur['i_input_peak'] * 1e3:.1f} mA peak (sqrt(2 Pin / Re Zin(MIN)), Pin = {p1 * 1e3:.1f} mW / "
+        f"{spec.row('gain_ss').limit:g} dB); bias {cur['i_bias_dc'] * 1e3:.2f} mA DC (IBIAS + base DC)")
     if PARASITICS.is_file():
         par = json.loads(PARASITICS.read_text())
         say(f"back-annotation with the layout parasitics in blocks/pa_ab/parasitics.json (drawn from the design "

@@ -45,7 +45,7 @@ IB_W = 4.0             # IBIAS TopMetal2 route width up CREF's east side
 class Iface:
     """What the parent hands down (defaults: drawn alone)."""
     h_min: float | None = None          # MIN plate height (default: CB's top plate, + 0.6)
-    base_h: float = 8.0                 # height of the BASE bus the BASE stack feeds
+    base_h: float = 16.0                # height of the BASE bus the BASE stack feeds (pa_core W_BASE)
     lbb_left: float | None = None       # LBB coil's west edge (default: lead LB GAP east of the stack)
     rail_bottom: float | None = None    # bottom of the GND rail (default: RAIL_MIN under its top)
     rail_top_max: float | None = None   # the line's rail segment stays at or below this

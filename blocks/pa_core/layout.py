@@ -25,7 +25,8 @@ from agrelle.layout.geom import dbox, snap
 from agrelle.layout.rails import band_stack, gnd_rail
 
 GAP = 3.0              # default gap between different nets on one metal (>> every rule)
-W_BASE = 8.0           # TopMetal2 BASE bus over the B stacks
+W_BASE = 16.0          # TopMetal2 BASE bus over the B stacks (the BASE stack beside CB is as tall: its
+                       # Metal5 link from CB's bottom plate carries the input current, 32 mA at 2 mA/um)
 W_COL = 6.0            # TopMetal2 COL bus over the C stacks (a piece carries at most one device: 96 mA)
 RING_GAP = 6.0         # p-tap ring to p-tap ring between devices
 FINGER_W = 8.0         # GND finger width (overlaps each neighbouring ring by 1 um)

@@ -116,5 +116,14 @@ under `$PDK_ROOT`, Python 3.11.7 (`.venv`: numpy 2.4.6, scipy 1.17.1, scikit-rf 
   SPICE for a layout holding an `inductor`, so its table is read), and the series R and L of spirals and
   routes from our own lumped models of the drawn geometry. The spiral model is a lumped model with no
   field solver behind it.
+- ngspice warnings: a log line that says "warning" fails the run unless it matches, in full, one entry of
+  `agrelle.ngspice.ALLOWED_WARNINGS` (each commented with why it is harmless and when it holds).
+- Large-signal figures: each transient point runs at RELTOL 1e-4 with a time-step cap of T/128 and is
+  settled by a stop rule (two successive 5-period windows within 0.02 dB and 0.5 %, runs of 40 periods
+  doubled up to 160); the points each figure is read from are re-run with RELTOL/10 and twice the
+  periods, and with half the step cap; a figure moved by more than 0.05 dB (0.5 PAE points, 0.05 V) is
+  not converged and never meets its row; rows are judged on the worse of step and half step. The kit's
+  npn13G2 in ngspice 45 gives results that move further the smaller the step in saturation (the
+  datasheet's convergence note says what was run and read), so OP1dB, P3dB and Psat do not converge.
 - DRC: the kit's `run_drc.py` with every default rule. Density and fill are not run because this cell is
   not a finished tile.

@@ -7,6 +7,10 @@ Corners: typ: hbt_typ, res_typ, cap_typ, mos_tt, 27 C, VCC x 1.0; slow: hbt_wcs,
 
 Views: **analysis** = hand analysis (simulated device facts, before any schematic); **pre** = pre-extraction: xschem schematic netlist; **post** = post-extraction: LVS-extracted devices and nets + klayout-pex capacitance + lumped spiral and route R, L
 
+Corners each view was run at: **pre**: typ, slow, fast; **post**: typ only (the other corners are not run: on the unmet list as not built); **analysis**: typ only (hand analysis).
+
+Large-signal figures (power bench, transient at 28 GHz): each point runs with RELTOL 1e-4 and a time-step cap of T/128 and is settled by a stop rule (two successive 5-period windows agree within 0.02 dB in Pout and 0.5 % in PDC; runs of 40 periods, doubled up to a cap of 160; past the cap the point fails). The points each figure is read from are run again with RELTOL ten times tighter and twice the periods, and with half the time-step cap; a figure that either re-run moves by more than 0.05 dB (0.5 PAE points, 0.05 V) is NOT CONVERGED and never meets its row, and every row is judged on the worse of the figure at the step and at half of it. Figures are printed to a precision coarser than that limit; rows are judged on the unrounded value, so a figure printed at its limit (9.0 dB against 9 dB) may miss it. Why the step moves them: the kit's npn13G2 (VBIC, ngspice 45) gives results that move further the smaller the time step once the base-collector junction is forward-biased (saturation). Run here on one npn13G2 (Nx=8, 28 GHz, driven into saturation), a step cap of T/200, T/800, T/3200, T/12800 gave 12.03, 12.01, 11.96, 11.87 dBm; with a copy of the model in which the epi-charge factor qco (1e-18 in the kit) is 0 the same runs gave 12.04, 12.02, 12.00, 12.00 dBm, and self-heating off did not remove it; scaling qco by 4 at a fixed step moved the result as much as dividing the step by 4 did. Read in the public ngspice source (vbicload.c, the Qbcx charge's matrix stamp): the right-hand side gets the integrated current but not the -gbcx Vbcx term that the neighbouring stamps carry, which leaves a spurious base-collector conductance of about 2 C_bcx/h (trapezoidal rule) that grows as the step h shrinks. This reading is not confirmed by a rebuilt ngspice. The qco = 0 copy served the diagnosis only; every figure here is from the kit's model as issued.
+
 Spirals are simulated with our lumped model computed from the drawn geometry: L from a partial-inductance sum over the drawn bars (Greenhouse; the analysis also prints Mohan's current-sheet expression beside it), series R from the TopMetal2 and TopMetal1 sheet resistances of the SG13G2 Process Specification (section 2.13) with skin effect at 28 GHz, and a pi capacitance to substrate. It is a lumped model with no field solver behind it.
 
 A block with a committed blocks/<block>/parasitics.json has its load and input match back-annotated with that drawn layout's parasitics (README, "Back-annotation").
@@ -17,57 +21,57 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 
 | block | row | class | quantity | limit | view | corner | value | verdict | run |
 |---|---|---|---|---|---|---|---|---|---|
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | typ | -20.79 dB | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | k | binding | k | > 1 | pre | typ | K_min 1.542, delta_max 0.9434 | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.53 dB | meets | pa_ab: power/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 12.87 dBm | meets | pa_ab: power/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | typ | 32.62 % | meets | pa_ab: power/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | typ | 15.18 dBm | meets | pa_ab: power/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 2.849 V | meets | pa_ab: power/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | slow | -14.81 dB | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | k | binding | k | > 1 | pre | slow | K_min 1.269, delta_max 0.942 | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 8.534 dB | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 10.91 dBm | meets | pa_ab: power/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | slow | 27.36 % | meets | pa_ab: power/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | slow | 13.47 dBm | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.535 V | meets | pa_ab: power/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | fast | -10.54 dB | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | k | binding | k | > 1 | pre | fast | K_min 1.689, delta_max 0.9477 | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 11.96 dB | meets | pa_ab: power/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 14.56 dBm | meets | pa_ab: power/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | fast | 34.65 % | meets | pa_ab: power/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | fast | 16.36 dBm | meets | pa_ab: power/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 3.15 V | meets | pa_ab: power/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | post | typ | -10.56 dB | meets | pa_ab: sparam/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | k | binding | k | > 1 | post | typ | K_min 2.06, delta_max 0.9098 | meets | pa_ab: sparam/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | post | typ | 9.017 dB | meets | pa_ab: power/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | post | typ | 12.36 dBm | meets | pa_ab: power/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | post | typ | 32.18 % | meets | pa_ab: power/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | post | typ | 13.93 dBm | MISSES | pa_ab: power/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | post | typ | 2.645 V | meets | pa_ab: power/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | typ | -19.22 dB | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | k | binding | k | > 1 | pre | typ | K_min 1.466, delta_max 0.9425 | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.9 dB (worse of: step T/128 10.95, half step 10.95; RELTOL/10 and 2x periods 10.95; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 12.2 dBm (worse of: step T/128 12.23, half step 12.42; RELTOL/10 and 2x periods 12.24; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | typ | 33 % (worse of: step T/128 33.0, half step 33.0; RELTOL/10 and 2x periods 32.9; limit of a move 0.5; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | typ | 16.0 dBm (worse of: step T/128 16.31, half step 16.02; RELTOL/10 and 2x periods 16.22; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.2 V (worse of: step T/128 3.23, half step 3.18; RELTOL/10 and 2x periods 3.21; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | slow | -14.43 dB | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | k | binding | k | > 1 | pre | slow | K_min 1.227, delta_max 0.941 | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 9.0 dB (worse of: step T/128 8.98, half step 8.99; RELTOL/10 and 2x periods 8.98; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 9.6 dBm (worse of: step T/128 9.55, half step 9.88; RELTOL/10 and 2x periods 9.49; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | slow | 27 % (worse of: step T/128 27.5, half step 27.4; RELTOL/10 and 2x periods 27.4; limit of a move 0.5; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | slow | 13.9 dBm (worse of: step T/128 14.03, half step 13.93; RELTOL/10 and 2x periods 13.96; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.7 V (worse of: step T/128 2.73, half step 2.69; RELTOL/10 and 2x periods 2.72; limit of a move 0.05; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | fast | -10.52 dB | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | k | binding | k | > 1 | pre | fast | K_min 1.591, delta_max 0.9476 | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 12.4 dB (worse of: step T/128 12.36, half step 12.36; RELTOL/10 and 2x periods 12.36; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 14.2 dBm (worse of: step T/128 14.22, half step 14.33; RELTOL/10 and 2x periods 14.20; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | fast | 36 % (worse of: step T/128 35.6, half step 35.5; RELTOL/10 and 2x periods 35.6; limit of a move 0.5; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | fast | 17.8 dBm (worse of: step T/128 17.80, half step 17.77; RELTOL/10 and 2x periods 17.80; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 4.0 V (worse of: step T/128 4.04, half step 3.94; RELTOL/10 and 2x periods 4.01; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | post | typ | -10.45 dB | meets | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | k | binding | k | > 1 | post | typ | K_min 1.964, delta_max 0.9083 | meets | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | post | typ | 9.3 dB (worse of: step T/128 9.27, half step 9.27; RELTOL/10 and 2x periods 9.27; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | post | typ | 12.4 dBm (worse of: step T/128 12.45, half step 12.45; RELTOL/10 and 2x periods 12.43; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | post | typ | 33 % (worse of: step T/128 32.9, half step 32.8; RELTOL/10 and 2x periods 32.8; limit of a move 0.5; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | post | typ | 14.8 dBm (worse of: step T/128 14.92, half step 14.84; RELTOL/10 and 2x periods 14.76; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | post | typ | 3.4 V (worse of: step T/128 3.35, half step 3.32; RELTOL/10 and 2x periods 3.27; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
 
 ## Row verdicts over corners
 
-- MISSED: [binding] gain_ss (pa_ab, pre): Small-signal gain >= 9 dB: MISSED; value: worst 8.534 at slow, best 11.96 at fast; fails at slow
-- met: [binding] s11 (pa_ab, pre): S11 <= -10 dB: MET; value: worst -10.54 at fast, best -20.79 at typ
-- met: [binding] k (pa_ab, pre): k > 1: MET; K_min: worst 1.269 at slow, best 1.689 at fast; delta_max: worst 0.9477 at fast, best 0.942 at slow
-- met: [binding] op1db (pa_ab, pre): OP1dB >= 10 dBm: MET; value: worst 10.91 at slow, best 14.56 at fast
-- met: [binding] pae (pa_ab, pre): Peak PAE >= 25 %: MET; value: worst 27.36 at slow, best 34.65 at fast
+- MISSED: [binding] gain_ss (pa_ab, pre): Small-signal gain >= 9 dB: MISSED; value: worst 9.0 at slow, best 12.4 at fast; fails at slow
+- met: [binding] s11 (pa_ab, pre): S11 <= -10 dB: MET; value: worst -10.52 at fast, best -19.22 at typ
+- met: [binding] k (pa_ab, pre): k > 1: MET; K_min: worst 1.227 at slow, best 1.591 at fast; delta_max: worst 0.9476 at fast, best 0.941 at slow
+- MISSED: [binding] op1db (pa_ab, pre): OP1dB >= 10 dBm: MISSED; value: worst 9.6 at slow, best 14.2 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
+- met: [binding] pae (pa_ab, pre): Peak PAE >= 25 %: MET; value: worst 27 at slow, best 36 at fast
 - NOT BUILT: [binding] enable (pre): Enable to within 0.5 dB of settled gain <= 100 ns: NOT BUILT (no block is held against it yet; bench enable)
-- MISSED: [stretch] psat (pa_ab, pre): Psat >= 15 dBm: MISSED; value: worst 13.47 at slow, best 16.36 at fast; fails at slow
+- MISSED: [stretch] psat (pa_ab, pre): Psat >= 15 dBm: MISSED; value: worst 13.9 at slow, best 17.8 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
 - NOT BUILT: [stretch] evm16qam (pre): 16QAM EVM < 5.5 %: NOT BUILT (no block is held against it yet; bench evm)
 - NOT BUILT: [stretch] vga_step (pre): VGA step error <= 0.5 dB: NOT BUILT (no block is held against it yet; bench vga)
-- met: [stretch] vce_peak (pa_ab, pre): Peak collector swing < 3.8 V (the kit's stated breakdown): MET; value: worst 3.15 at fast, best 2.535 at slow
-- met: [binding] gain_ss (pa_ab, post): Small-signal gain >= 9 dB: MET; value: worst 9.017 at typ, best 9.017 at typ
-- met: [binding] s11 (pa_ab, post): S11 <= -10 dB: MET; value: worst -10.56 at typ, best -10.56 at typ
-- met: [binding] k (pa_ab, post): k > 1: MET; K_min: worst 2.06 at typ, best 2.06 at typ; delta_max: worst 0.9098 at typ, best 0.9098 at typ
-- met: [binding] op1db (pa_ab, post): OP1dB >= 10 dBm: MET; value: worst 12.36 at typ, best 12.36 at typ
-- met: [binding] pae (pa_ab, post): Peak PAE >= 25 %: MET; value: worst 32.18 at typ, best 32.18 at typ
+- MISSED: [stretch] vce_peak (pa_ab, pre): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 4.0 at fast, best 2.7 at slow; fails at typ (not converged), fast (not converged)
+- met: [binding] gain_ss (pa_ab, post, typ only): Small-signal gain >= 9 dB: MET; value: worst 9.3 at typ, best 9.3 at typ
+- met: [binding] s11 (pa_ab, post, typ only): S11 <= -10 dB: MET; value: worst -10.45 at typ, best -10.45 at typ
+- met: [binding] k (pa_ab, post, typ only): k > 1: MET; K_min: worst 1.964 at typ, best 1.964 at typ; delta_max: worst 0.9083 at typ, best 0.9083 at typ
+- met: [binding] op1db (pa_ab, post, typ only): OP1dB >= 10 dBm: MET; value: worst 12.4 at typ, best 12.4 at typ
+- met: [binding] pae (pa_ab, post, typ only): Peak PAE >= 25 %: MET; value: worst 33 at typ, best 33 at typ
 - NOT BUILT: [binding] enable (post): Enable to within 0.5 dB of settled gain <= 100 ns: NOT BUILT (no block is held against it yet; bench enable)
-- MISSED: [stretch] psat (pa_ab, post): Psat >= 15 dBm: MISSED; value: worst 13.93 at typ, best 13.93 at typ; fails at typ
+- MISSED: [stretch] psat (pa_ab, post, typ only): Psat >= 15 dBm: MISSED; value: worst 14.8 at typ, best 14.8 at typ; fails at typ (not converged)
 - NOT BUILT: [stretch] evm16qam (post): 16QAM EVM < 5.5 %: NOT BUILT (no block is held against it yet; bench evm)
 - NOT BUILT: [stretch] vga_step (post): VGA step error <= 0.5 dB: NOT BUILT (no block is held against it yet; bench vga)
-- met: [stretch] vce_peak (pa_ab, post): Peak collector swing < 3.8 V (the kit's stated breakdown): MET; value: worst 2.645 at typ, best 2.645 at typ
+- MISSED: [stretch] vce_peak (pa_ab, post, typ only): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 3.4 at typ, best 3.4 at typ; fails at typ (not converged)
 
 ## Other figures (no limit)
 
@@ -83,56 +87,70 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 | pa_core | Device output capacitance Cout = Im(Y22)/omega | analysis | typ | 87.85 fF | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_ab | Zin at the match output, real part | analysis | typ | 5.146 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_ab | Zin at the match output, imaginary part | analysis | typ | -25.29 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_in | Spiral LIM: L (lumped model) | analysis | typ | 146.6 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_in | Spiral LIM: series R at 28 GHz (lumped model) | analysis | typ | 2.881 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_in | Spiral LIM: L by Mohan current sheet + leads (second formula) | analysis | typ | 172.6 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_in | Spiral LIM: L (lumped model) | analysis | typ | 152.4 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_in | Spiral LIM: series R at 28 GHz (lumped model) | analysis | typ | 2.961 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_in | Spiral LIM: L by Mohan current sheet + leads (second formula) | analysis | typ | 179.1 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_bias | Spiral LBB: L (lumped model) | analysis | typ | 500 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_bias | Spiral LBB: series R at 28 GHz (lumped model) | analysis | typ | 8.795 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_bias | Spiral LBB: L by Mohan current sheet + leads (second formula) | analysis | typ | 478.7 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab_load | Spiral LP: L (lumped model) | analysis | typ | 362.1 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab_load | Spiral LP: series R at 28 GHz (lumped model) | analysis | typ | 4.993 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab_load | Spiral LP: L by Mohan current sheet + leads (second formula) | analysis | typ | 302.2 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab_load | Spiral LO: L (lumped model) | analysis | typ | 234.8 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab_load | Spiral LO: series R at 28 GHz (lumped model) | analysis | typ | 3.81 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab_load | Spiral LO: L by Mohan current sheet + leads (second formula) | analysis | typ | 201.8 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab | S21 at 28 GHz | pre | typ | 10.54 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | S22 at 28 GHz | pre | typ | -16.04 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.039  | pa_ab: sparam/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | IP1dB | pre | typ | 3.344 dBm | pa_ab: power/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | typ | 35.89 mW | pa_ab: power/pre/typ on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | S21 at 28 GHz | pre | slow | 8.547 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | S22 at 28 GHz | pre | slow | -20.57 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.039  | pa_ab: sparam/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | IP1dB | pre | slow | 3.374 dBm | pa_ab: power/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | slow | 27.71 mW | pa_ab: power/pre/slow on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | S21 at 28 GHz | pre | fast | 11.96 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | S22 at 28 GHz | pre | fast | -12.92 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.039  | pa_ab: sparam/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | IP1dB | pre | fast | 3.601 dBm | pa_ab: power/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | fast | 46.12 mW | pa_ab: power/pre/fast on DUT netlist sha256:0a422549f6 (ngspice-45) |
-| pa_ab | S21 at 28 GHz | post | typ | 9.029 dB | pa_ab: sparam/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | S22 at 28 GHz | post | typ | -12.51 dB | pa_ab: sparam/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | post | typ | 1.079  | pa_ab: sparam/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | IP1dB | post | typ | 4.347 dBm | pa_ab: power/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
-| pa_ab | PDC at the lowest Pin (all supplies) | post | typ | 34.65 mW | pa_ab: power/post/typ on DUT netlist sha256:93b656a5a8 (ngspice-45) |
+| pa_ab_load | Spiral LP: L (lumped model) | analysis | typ | 362.9 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_ab_load | Spiral LP: series R at 28 GHz (lumped model) | analysis | typ | 5 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_ab_load | Spiral LP: L by Mohan current sheet + leads (second formula) | analysis | typ | 302.8 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_ab_load | Spiral LO: L (lumped model) | analysis | typ | 232.3 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_ab_load | Spiral LO: series R at 28 GHz (lumped model) | analysis | typ | 3.785 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_ab_load | Spiral LO: L by Mohan current sheet + leads (second formula) | analysis | typ | 199.7 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
+| pa_ab | S21 at 28 GHz | pre | typ | 10.96 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | S22 at 28 GHz | pre | typ | -14.89 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.039 | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | typ | 14.6 dBm (worse of: step T/128 14.60, half step 14.59; RELTOL/10 and 2x periods 14.55; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | IP1dB | pre | typ | 2.281 dBm | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | typ | 35.94 mW | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | S21 at 28 GHz | pre | slow | 8.996 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | S22 at 28 GHz | pre | slow | -18.3 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.039 | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | slow | 13.0 dBm (worse of: step T/128 13.03, half step 12.96; RELTOL/10 and 2x periods 12.97; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | IP1dB | pre | slow | 1.571 dBm | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | slow | 27.74 mW | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | S21 at 28 GHz | pre | fast | 12.36 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | S22 at 28 GHz | pre | fast | -12.51 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.039 | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | fast | 15.8 dBm (worse of: step T/128 15.85, half step 15.87; RELTOL/10 and 2x periods 15.82; limit of a move 0.05; converged) | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | IP1dB | pre | fast | 2.86 dBm | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | fast | 46.19 mW | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
+| pa_ab | S21 at 28 GHz | post | typ | 9.28 dB | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | S22 at 28 GHz | post | typ | -12.16 dB | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | post | typ | 1.079 | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | P3dB (output 3 dB into compression) | post | typ | 13.9 dBm (worse of: step T/128 13.95, half step 13.87; RELTOL/10 and 2x periods 13.82; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | IP1dB | post | typ | 4.185 dBm | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | PDC at the lowest Pin (all supplies) | post | typ | 34.68 mW | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
 
 ## Breakdown reading
 
 The row "Peak collector swing below the kit's stated breakdown." is held against 3.8 V. Held against BVCBO at its minimum (3.8 V), the stricter of BVCBO's two figures. BVCBO and not BVCEO because the base is driven from a low impedance (the base feed's DC resistance is kept low as in the Class-AB, F and F-1 PAs at 28 GHz thesis, sections 3.3 and 3.5, which runs its HBT beyond BVCEO for that reason); with a low-impedance base the collector can swing beyond BVCEO up to about BVCBO. The peak is also printed against BVCEO min (1.4 V) for information; that comparison gates nothing.
 
+Against BVCEO min 1.4 V (information only; it gates nothing):
+
+- pa_ab, pre, typ: peak 3.23 V is above BVCEO min 1.4 V
+- pa_ab, pre, slow: peak 2.73 V is above BVCEO min 1.4 V
+- pa_ab, pre, fast: peak 4.04 V is above BVCEO min 1.4 V
+- pa_ab, post, typ: peak 3.35 V is above BVCEO min 1.4 V
+
 ## Not built or not met
 
 The unmet list that CI prints (python -m agrelle.check) holds every row above not met at every checked corner and every item of the brief not built yet:
 
-- [binding] gain_ss (pa_ab, pre): Small-signal gain >= 9 dB: MISSED; value: worst 8.534 at slow, best 11.96 at fast; fails at slow
+- [binding] gain_ss (pa_ab, pre): Small-signal gain >= 9 dB: MISSED; value: worst 9.0 at slow, best 12.4 at fast; fails at slow
+- [binding] op1db (pa_ab, pre): OP1dB >= 10 dBm: MISSED; value: worst 9.6 at slow, best 14.2 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
 - [binding] enable (pre): Enable to within 0.5 dB of settled gain <= 100 ns: NOT BUILT (no block is held against it yet; bench enable)
-- [stretch] psat (pa_ab, pre): Psat >= 15 dBm: MISSED; value: worst 13.47 at slow, best 16.36 at fast; fails at slow
+- [stretch] psat (pa_ab, pre): Psat >= 15 dBm: MISSED; value: worst 13.9 at slow, best 17.8 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
 - [stretch] evm16qam (pre): 16QAM EVM < 5.5 %: NOT BUILT (no block is held against it yet; bench evm)
 - [stretch] vga_step (pre): VGA step error <= 0.5 dB: NOT BUILT (no block is held against it yet; bench vga)
+- [stretch] vce_peak (pa_ab, pre): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 4.0 at fast, best 2.7 at slow; fails at typ (not converged), fast (not converged)
 - [binding] enable (post): Enable to within 0.5 dB of settled gain <= 100 ns: NOT BUILT (no block is held against it yet; bench enable)
-- [stretch] psat (pa_ab, post): Psat >= 15 dBm: MISSED; value: worst 13.93 at typ, best 13.93 at typ; fails at typ
+- [stretch] psat (pa_ab, post, typ only): Psat >= 15 dBm: MISSED; value: worst 14.8 at typ, best 14.8 at typ; fails at typ (not converged)
 - [stretch] evm16qam (post): 16QAM EVM < 5.5 %: NOT BUILT (no block is held against it yet; bench evm)
 - [stretch] vga_step (post): VGA step error <= 0.5 dB: NOT BUILT (no block is held against it yet; bench vga)
+- [stretch] vce_peak (pa_ab, post, typ only): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 3.4 at typ, best 3.4 at typ; fails at typ (not converged)
 - [not built] req1.f1_load: Inverse class-F load network (hand analysis, schematic, layout) -- issue 2 builds the class-AB load only; the F-1 load comes in a later issue
 - [not built] req1.f1_topology: F-1 load: parallel network (two LC tanks + inductor) and series network (2f0 tank + capacitor) -- later issue (inverse class-F load)
 - [not built] req1.cout_f1: Inverse class-F load solved for the simulated npn13G2 output capacitance -- waits for the F-1 load (later issue)
@@ -150,10 +168,11 @@ The unmet list that CI prints (python -m agrelle.check) holds every row above no
 - [not built] acc.2f0_cap: Acceptance fault: 2f0 tank capacitor doubled, PAE check fails -- needs the inverse class-F load (later issue)
 - [not built] acc.dac_zero: Acceptance fault: sequencer holds bias DAC at zero 256 extra cycles, start-up check fails -- needs the sequencer and enable bench (later issue)
 - [not built] acc.gain_bits: Acceptance fault: gain-code bits swapped, monotonic gain-step test fails -- needs the VGA (later issue)
+- [not built] post.slow_fast: post-extraction benches at the slow and fast corners -- the post view is run at typ only (spec/table.json views.post); the post rows say 'typ only'; slow and fast after extraction are not run yet
 - [not built] phase2.variants: Phase 2: class-AB and class-F variants, side-by-side study -- phase 2 (class-AB form exists as the spine; class-F variant and study not built)
 - [not built] phase2.chain: Phase 2: driver and PA as one chain -- phase 2
 - [not built] ci.monte_carlo: Short fixed-seed Monte Carlo (mismatch of the bias mirror and the parallel output devices) -- not in issue 2
 - [not built] ci.sdc: Test comparing SDC, derates and corner-RC pairs of synthesised logic with the specification -- no logic is synthesised yet (sequencer comes later); the limits and corners part is tests/test_spec_table.py
 - [not built] tile.pads: Pads, finished tile, density and fill -- no finished tile yet; density and fill are run only on a finished tile
-- [not built] find.cbar_via1: Layout find: the npn13G2 PCell's collector bar takes one row of 45 Via1 per device, 18 mA by the SG13G2 Process Specification section 2.15 figure (0.4 mA per cut), under the 23.3 mA peak collector current per device at full drive (it meets the 8.3 mA DC) -- a wider collector pick-up on the device itself is not drawn yet; blocks/pa_ab/layout.md has the current table
-- [not built] find.power_convergence: Large-signal figures (gain_ss, OP1dB, PAE, Psat, Vce peak) are not shown to come from a converged run: the power bench runs ngspice's transient at the default RELTOL 1e-3 with 15 settling periods; with RELTOL 1e-4 and 75 settling periods pa_ab's pre-extraction OP1dB was reported at 12.2 / 9.5 / 14.2 dBm (typ / slow / fast) against 12.87 / 10.91 / 14.56 in the datasheet (issue 6, not run here) -- the convergence test (tighter tolerance, longer settling, half the time step) is issue 6's work; until then the datasheet's large-signal figures do not count as converged
+- [not built] find.cbar_via1: Layout find: the npn13G2 PCell's collector bar takes one row of 45 Via1 per device, 18 mA by the SG13G2 Process Specification section 2.15 figure (0.4 mA per cut), under the 23.5 mA peak collector current per device at the OP1dB target drive (pa_ab's design file: i_core_peak / 3); it meets the 9.6 mA DC (i_core_dc / 3) -- a wider collector pick-up on the device itself is not drawn yet; blocks/pa_ab/layout.md has the current table
+- [not built] find.power_convergence: large-signal figures that do not converge in the time step: the kit's npn13G2 (VBIC) in ngspice 45 moves OP1dB, P3dB, Psat and the collector peak by more than 0.05 dB (0.05 V) when the step cap is halved, once the base-collector junction is forward-biased -- a find in files this project cannot change (the kit's model and ngspice's VBIC code): the diagnosis (docs/datasheet.md, convergence note) points at the Qbcx charge's matrix stamp in ngspice's vbicload.c; those figures stand on the unmet list as not converged; the sign-off model stays the kit's as issued

@@ -68,33 +68,39 @@ comparer still said match; `agrelle.signoff.lvs` rejects pins only in the layout
 (klayout-pex) sees the block labels at the same places. Blocks join by overlapping TopMetal2 at their
 ports (MIN plate, BASE bus, COL bus / riser) and abutting rail segments.
 
-Sizes: current design (build/<block>/design.json as of this change, the same design as the single
-design file back-annotated from 6cf293a8589a) 247.31 x 265.27 um; provisional design
-(tests/cases/designs_provisional) 298.825 x 306.56 um. Earlier sizes: "What was run" below.
+Sizes: current design (build/<block>/design.json as CI builds it from the committed parasitics.json,
+back-annotated from 794875a2fe4d, with pa_core's BASE bus 16 um since issue 6) 250.34 x 275.46 um.
+Earlier sizes (BASE bus 8 um): current design then 247.31 x 265.27 um; provisional design
+(tests/cases/designs_provisional) 298.825 x 306.56 um. Earlier still: "What was run" below.
 
 ## Metals per net and current density
 
 Limits: SG13G2 Process Specification Rev. 1.2, 2.15 (DC, 11 years at 105 C):
 Metal1 1 mA/um, Metal2..5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um;
 Cont 0.3, Via1..4 0.4, TopVia1 1.4, TopVia2 10 mA per cut.
-Currents (brief): core C/E and VCC 70 mA peak / 25 mA DC; output side (CS, LO,
-CDEC, RFOUT) taken as 70 mA peak RF (no DC); input side (RFIN, N1, MIN, BASE)
-5 mA; bias (IBIAS, NF, QREF, RBB, CREF) 3 mA. Every routes.json record is
-checked (generator and test) so that its PEAK current stays within the DC
-density limit (per device: 1/n_dev of the core current; parallel stacked
-metals summed). Cut counts below were counted on the drawn GDS (9898 design).
+Currents: from pa_ab's design file (its analysis computes them at the OP1dB
+target drive; agrelle/layout/routes.py class_currents): core C/E and VCC
+70.6 mA peak (Ipk) / 28.7 mA DC (the clipped class-AB waveform's DC term);
+output side (CS, LO, CDEC, RFOUT) taken as 70.6 mA peak RF (no DC); input side
+(RFIN, N1, MIN, BASE) 27.8 mA peak RF (sqrt(2 Pin / Re Zin(MIN)), Pin = 15.8 mW
+over the specification's least gain, 9 dB); bias (IBIAS, NF, QREF, RBB, CREF)
+0.85 mA (IBIAS plus the base DC). Until issue 6 these were fixed figures (70 / 25,
+5 and 3 mA) that were said to come from the product brief, which states no such
+figures. Every routes.json record is checked (generator and test) so that its
+PEAK current stays within the DC density limit (per device: 1/n_dev of the core
+current; parallel stacked metals summed). Cut counts below were counted on the drawn GDS (9898 design).
 
 | net | metal, width | capacity at the DC limit |
 |---|---|---|
-| COL | TopMetal2 bus 6 um (a piece carries one device, 23.3 mA); riser 10 um; CS strap 10 um; LP lead 6 um | 96 / 160 / 160 / 96 mA |
-| per device C | Metal2 neck 12 um; Via2 68; C stack 8 x 3 um: Via3/Via4 102 each, TopVia1 27, TopVia2 4 | 24 / 27 / 41 / 38 / 40 mA (need 23.3 peak) |
-| per device C, PCell bar | one Via1 row on the 0.44 um C bar: 45 cuts | **18 mA: meets 8.3 mA DC, not 23.3 mA peak** |
+| COL | TopMetal2 bus 6 um (a piece carries one device, 23.5 mA); riser 10 um; CS strap 10 um; LP lead 6 um | 96 / 160 / 160 / 96 mA |
+| per device C | Metal2 neck 12 um; Via2 68; C stack 8 x 3 um: Via3/Via4 102 each, TopVia1 27, TopVia2 4 | 24 / 27 / 41 / 38 / 40 mA (need 23.5 peak) |
+| per device C, PCell bar | one Via1 row on the 0.44 um C bar: 45 cuts | **18 mA: meets 9.6 mA DC, not 23.5 mA peak** |
 | GND (emitters) | band: Metal3..Metal5 1.555 um + TopMetal1 4.2 um; E Via2 114 and ~25 TopVia1 per device; end fingers Metal3..TopMetal1 8 um; fingers between devices Metal3 + Metal4 8 um | 72 / 46 / 35 / 168 / 32 mA |
 | GND rail | Metal3..TopMetal2, 8 um (Metal3..TopMetal1 along the core; Metal3..Metal5 at the riser notch) | 296 / 168 / 48 mA |
 | VCC | TopMetal2 10 um (over CDEC, to the pin); LP lead 6 um | 160 / 96 mA |
 | RFOUT | TopMetal2 10 um pin route; LO lead 6 um; CS bottom plate picked up on 3 sides (U of Metal5..TM2) | 160 / 96 mA; Metal5 edge 2(w+1.2)+(l+1.2) um = 84 mA (CS 12.81) |
 | LO GND | Metal3+4+5 x 12 um under the RFOUT route | 72 mA |
-| BASE | TopMetal2 bus 8 um; B necks Metal2 8 um; LBB lead 4 um | 128 / 16 / 64 mA |
+| BASE | TopMetal2 bus 16 um; CB's Metal5 link to the BASE stack 16 um; B necks Metal2 8 um (one device: 9.3 mA); LBB lead 4 um | 256 / 32 / 16 / 64 mA |
 | MIN, N1 | TopMetal2 plates 14.7 um; LIM leads 6 um; RB's MIN strip 3 um | 235 / 96 / 48 mA |
 | RFIN | TopMetal2 6 um | 96 mA |
 | IBIAS, NF | Metal2 1.5 um arms; TopMetal2 2.5..4 um | 3 / 40..64 mA |

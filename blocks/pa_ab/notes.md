@@ -62,3 +62,20 @@ base current drops across RBB). Raising IBIAS at slow only, as a trial on the S-
 gives 8.77 dB, +40 % 8.93 dB, +60 % 9.05 dB (K stays above 1.27). So a base-current-compensated mirror
 alone would not give a margin; the stabiliser's loss (RB || CB) and the bias both limit it. Not yet
 out of reach: the attempts recorded so far are the stabiliser search above and this bias trial.
+
+## Issue 6: converged large-signal figures, the wider BASE bus, three more back-annotation rounds (2026-12-17)
+
+- OP1dB before extraction was taken off spec/met_once.json (pa_ab/op1db/pre). It had been recorded from
+  12.87 / 10.91 / 14.56 dBm (typ / slow / fast; RELTOL 1e-3, 15 settling periods, no convergence test). The
+  converged bench (RELTOL 1e-4, stop rule, re-runs at RELTOL/10 with twice the periods and at half the step)
+  gives 12.23 / 9.56 / 14.22 dBm at the step, and halving the step moves it by +0.19 / +0.33 / +0.11 dB: not
+  converged at any corner and below 10 dBm at slow. Cause of the step dependence: docs/datasheet.md
+  (convergence note). The row stays on the unmet list with its best figure; its limit is unchanged.
+- The layout's current-density check now takes its currents from pa_ab's design file (the analysis computes
+  them). The input current at the OP1dB target drive, sqrt(2 Pin / Re Zin(MIN)) = 27.8 mA, was more than the
+  16 mA that CB's 8 um Metal5 link to the BASE stack carries at 2 mA/um; pa_core's BASE bus (and so the BASE
+  stack beside CB) went from 8 to 16 um (32 mA). That cost 0.04 dB of gain after extraction (9.017 -> 8.975 dB
+  at typ, the binding row missed), so the back-annotation loop was run again: round 1 S21 after extraction
+  9.01 dB; round 2 9.42 dB; round 3 (the design CI builds from the committed parasitics.json, which is the
+  round-2 layout's) 9.27 dB, S11 -10.45 dB, K_min 1.96. The match moves by up to 18 % between rounds (CIM2
+  242 / 198 / 212 fF): the loop has not settled; the S11 aim at the fast corner is the active constraint.

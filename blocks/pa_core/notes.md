@@ -13,13 +13,13 @@ pa_bias's BASE stack: in pa_ab the BASE bus is at the input row's level and the 
 devices, towards the load.
 
 Why each piece sits where it does:
-* BASE bus (TopMetal2, 8 um) from the neighbour's BASE landing (base_land) over the B stacks, east at
+* BASE bus (TopMetal2, 16 um since issue 6: the BASE stack beside CB is as tall and its Metal5 link carries the design file's input current) from the neighbour's BASE landing (base_land) over the B stacks, east at
   least to base_reach (under LBB's lead LB in pa_ab): the bases are fed on TopMetal2 only (the first
   layout's Metal2 bus cost 4.8 ohm of BASE routes; blocks/pa_ab/layout.md "Parasitics").
 * The devices in a row, ring to ring RING_GAP (6 um) apart, each in its own p-tap ring (Cont rows +
   closed Metal1 over the PCell's Activ/pSD ring, kitcells.add_npn_ring_taps; our ring rule checks it).
   B bar -> Metal2 neck (8 um) across the ring -> Via2 band -> B stack (Metal3..TopMetal2, 6 x 3 um) in
-  the bus; C bar -> Metal2 neck (12 um: 23.3 mA at 2 mA/um) -> Via2 band -> C stack (8 x 3 um) in the
+  the bus; C bar -> Metal2 neck (12 um: 24 mA at 2 mA/um, for 23.5 mA) -> Via2 band -> C stack (8 x 3 um) in the
   TopMetal2 COL bus (6 um; a piece carries one device, 96 mA capacity). The necks stay under 10 um in
   one direction (M2.f).
 * E bar -> Via2 array -> GND band (Metal3..Metal5 over the E bars, TopMetal1 4.2 um) whose TopMetal1
