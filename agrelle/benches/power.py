@@ -402,8 +402,11 @@ def power_sweep(dut, corner: str = "typ", *, vcc: float, ibias: float, f0: float
                             f"NOT REACHED: the output still rises at the cap, Pin {table[-1]['pin_dbm']:g} dBm "
                             f"(+{table[-1]['pout_dbm'] - table[-2]['pout_dbm']:.3f} dB over the last step); "
                             f"Psat is not a figure of this sweep"))}
+    out["sweep_seconds"] = time.perf_counter() - t_start
     if check:
+        t_conv = time.perf_counter()
         out["convergence"] = convergence(dut, c.name, table, num, ss_tol_db=ss_tol_db, workers=workers, **kw)
+        out["convergence"]["seconds"] = time.perf_counter() - t_conv
         if capped:
             out["convergence"]["converged"]["psat_dbm"] = False
     out["seconds"] = time.perf_counter() - t_start
@@ -505,7 +508,8 @@ def format_convergence(res: dict) -> str:
     c = res.get("convergence")
     if not c:
         return "convergence: not checked"
-    rows = [f"convergence: points re-run at Pin {', '.join(f'{p:g}' for p in c['points'])} dBm",
+    rows = [f"convergence: points re-run at Pin {', '.join(f'{p:g}' for p in c['points'])} dBm "
+            f"({c.get('seconds', float('nan')):.0f} s; the sweep itself {res.get('sweep_seconds', float('nan')):.0f} s)",
             f"  tight: {c['tight']['numerics']}", f"  half_step: {c['half_step']['numerics']}",
             f"{'figure':>14} {'at step':>9} {'tight':>9} {'half step':>9} {'limit':>6}  converged"]
     for k, lim in c["limits"].items():
