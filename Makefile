@@ -58,9 +58,10 @@ datasheet: figures ## docs/datasheet.md from build/figures.json; fails if the co
 	$(PY) -m agrelle.datasheet write $(B)/figures.json $(B)/datasheet.md
 	cmp $(B)/datasheet.md docs/datasheet.md
 
-publish: figures ## copy build/figures.json to docs/ and regenerate docs/datasheet.md (a developer step)
+publish: figures ## copy build/figures.json to docs/, regenerate docs/datasheet.md and the sweep plots (a developer step)
 	cp $(B)/figures.json docs/figures.json
 	$(PY) -m agrelle.datasheet write docs/figures.json docs/datasheet.md
+	$(PY) -m agrelle.plots docs
 
 backannotate:    ## write the layout's parasitics to blocks/<block>/parasitics.json for the next analysis (a developer step)
 	$(PY) -m agrelle.post snapshot $(BARG)

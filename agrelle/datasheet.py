@@ -118,6 +118,9 @@ def render(figs: list[dict]) -> str:
                                                                "unmet list as not built)")
              for k, v in spec.load_table()["views"].items()) + "; **analysis**: typ only (hand analysis).", "",
          CONVERGENCE_TEXT, "",
+         "Power sweeps (Pout, gain and PAE against Pin, every corner and view run): "
+         + ", ".join(f"![{b} power sweeps]({b}_power.png)" for b in blocks.names()
+                     if "power" in (blocks.desc(b).get("benches") or {})) + " (drawn by `make publish`).", "",
          "Spirals are simulated with our lumped model computed from the drawn geometry: L from a partial-inductance "
          "sum over the drawn bars (Greenhouse; the analysis also prints Mohan's current-sheet expression beside it), "
          "series R from the TopMetal2 and TopMetal1 sheet resistances of the SG13G2 Process Specification (section "

@@ -254,6 +254,11 @@ def run_view(block: str, view: str, dut_file: Path, corner_names: list[str], wor
         if "power" in res:
             (rep / f"power_{view}_{c}.txt").write_text(power.format_table(res["power"]) + "\n\n"
                                                        + power.format_convergence(res["power"]) + "\n")
+            pts = [{k: p[k] for k in ("pin_dbm", "pout_dbm", "gain_db", "pae_pct", "vce_peak_v", "pdc_w")}
+                   for p in res["power"]["table"]]
+            (rep / f"power_{view}_{c}.json").write_text(json.dumps(
+                {"block": block, "view": view, "corner": c, "run": _run_id(block, "power", c, view, dut_file),
+                 "numerics": res["power"]["numerics_text"], "points": pts}, indent=1) + "\n")
     return figs
 
 

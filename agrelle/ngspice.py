@@ -115,9 +115,10 @@ _ERROR_PATTERNS = [
 ALLOWED_WARNINGS = [
     # ngspice's `-o` banner on stdout (our .exe.log): it names the log file and warns of nothing.
     (re.compile(r"Comments and warnings go to log-file: \S+"), "always"),
-    # The matrix of the direct operating-point solve is singular at a node inside a kit model (npn13G2
-    # thermal node 't' or substrate 's1', rppd thermal 'dt', cap_cmim '1', compact-model '#' nodes);
-    # seen at the slow and fast corners, after which dynamic gmin stepping completes.
+    # The matrix of the direct operating-point solve is singular at a node inside a device model (kit:
+    # npn13G2 thermal node 't' or substrate 's1', rppd thermal 'dt', cap_cmim '1', compact-model '#'
+    # nodes; ours: a spiral model's 'spi_' nodes); seen at the slow and fast corners (a spiral node: on
+    # the planted fault rb_shorted at slow), after which dynamic gmin stepping completes.
     (re.compile(r"Warning: singular matrix:\s+check nodes?\s+(\S+)(?:\s+and\s+(\S+))?"),
      "stepping, kit-internal nodes"),
     # The kit's rppd (r3_cmc, OSDI) warns when a terminal is more than its vmax (9.9e9 V, the model's
@@ -157,10 +158,12 @@ _GMIN_DONE = re.compile(r"(?:gmin|source) stepping completed", re.I)
 
 
 def _device_internal(node: str) -> bool:
-    """A node inside a kit device model: an internal node of a compact model ('#' in its name) or a
-    node of the kit's model subcircuits (npn13G2: 's1', thermal 't'; rppd: thermal 'dt'; cap_cmim:
-    '1'). No net of this project has one of those names."""
-    return "#" in node or node.rsplit(".", 1)[-1].lower() in ("t", "dt", "s1", "1")
+    """A node inside a device model: an internal node of a compact model ('#' in its name), a node of
+    the kit's model subcircuits (npn13G2: 's1', thermal 't'; rppd: thermal 'dt'; cap_cmim: '1'), or an
+    internal node of our spiral model subcircuits (agrelle.spiral: 'spi_' names). No net of this
+    project has one of those names."""
+    last = node.rsplit(".", 1)[-1].lower()
+    return "#" in node or last in ("t", "dt", "s1", "1") or last.startswith("spi_")
 
 
 def allowed_warning(line: str, later: list[str]) -> bool:

@@ -726,21 +726,21 @@ class Spiral:
             "*    overlap x CATOPMET2 (2.17).",
             f"* R_dc={e['Rdc']:.4g} ohm R_ac(f0)={e['Rac']:.4g} ohm L={e['L'] * 1e12:.4g} pH",
             f".subckt {name} a b sub",
-            f"Rdc a n1 {e['Rdc']:.6g}",
-            f"L1 n1 n2 {e['L1']:.6g}",
+            f"Rdc a spi_n1 {e['Rdc']:.6g}",
+            f"L1 spi_n1 spi_n2 {e['L1']:.6g}",
         ]
         if e["R2"] > 0:
-            lines += [f"R2 n2 b {e['R2']:.6g}", f"L2 n2 b {e['L2']:.6g}"]
+            lines += [f"R2 spi_n2 b {e['R2']:.6g}", f"L2 spi_n2 b {e['L2']:.6g}"]
         else:
-            lines += ["V0 n2 b 0"]
+            lines += ["V0 spi_n2 b 0"]
         lines += [
             f"Cs a b {e['Cs']:.6g}" if e["Cs"] > 0 else "* no underpass: Cs = 0",
-            f"Coxa a xa {e['Cox'] / 2:.6g}",
-            f"Csia xa sub {e['Csi'] / 2:.6g}",
-            f"Rsia xa sub {2 * e['Rsi']:.6g}",
-            f"Coxb b xb {e['Cox'] / 2:.6g}",
-            f"Csib xb sub {e['Csi'] / 2:.6g}",
-            f"Rsib xb sub {2 * e['Rsi']:.6g}",
+            f"Coxa a spi_xa {e['Cox'] / 2:.6g}",
+            f"Csia spi_xa sub {e['Csi'] / 2:.6g}",
+            f"Rsia spi_xa sub {2 * e['Rsi']:.6g}",
+            f"Coxb b spi_xb {e['Cox'] / 2:.6g}",
+            f"Csib spi_xb sub {e['Csi'] / 2:.6g}",
+            f"Rsib spi_xb sub {2 * e['Rsi']:.6g}",
             f".ends {name}",
         ]
         return "\n".join(lines) + "\n"

@@ -208,3 +208,14 @@ def test_every_allowed_warning_has_a_comment():
     assert len(entries) == len(ngspice.ALLOWED_WARNINGS)
     for i in entries:
         assert src[i - 1].strip().startswith("#"), src[i]
+
+
+def test_singular_matrix_in_our_spiral_model_after_stepping():
+    """The line seen on planted fault rb_shorted at slow: a spiral model's internal node (spi_ names,
+    agrelle.spiral) named by a singular matrix that dynamic gmin stepping then resolves passes; the
+    same at a net of ours (pa_in's N1) does not."""
+    ok = ("Warning: singular matrix:  check node x1.xin.xlim.spi_n1\n"
+          "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert ngspice.log_errors(ok) == []
+    assert ngspice.log_errors(ok.replace("x1.xin.xlim.spi_n1", "x1.xin.n1"))
+    assert ngspice.log_errors(ok.replace("Note: Dynamic gmin stepping completed\n", ""))

@@ -122,7 +122,7 @@ def test_subckt_series_branch_exact_at_f0_and_dc():
     text = sp.subckt("lx")
     assert ".subckt lx a b sub" in text and ".ends lx" in text
     assert "no field solver" in text
-    for tok in ("Rdc a n1", "L1 n1 n2", "Cs a b", "Coxa a xa", "Csib xb sub", "Rsib xb sub"):
+    for tok in ("Rdc a spi_n1", "L1 spi_n1 spi_n2", "Cs a b", "Coxa a spi_xa", "Csib spi_xb sub", "Rsib spi_xb sub"):
         assert tok in text
     assert 0 < sp.Q() < sp.Q_series() < 30
     assert sp.srf() > 56e9

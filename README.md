@@ -90,7 +90,7 @@ ngspice-45 (driven through spicelib 1.6.4's NGspiceSimulator with `set_compatibi
 results read from binary raw files with spicelib's RawRead under our checks, `agrelle/ngspice.py`),
 XSCHEM 3.4.7, KLayout 0.30.8 (binary) and the klayout Python module 0.30.12, the IHP kit `ihp-sg13g2`
 under `$PDK_ROOT`, Python 3.11.7 (`.venv`: numpy 2.4.6, scipy 1.17.1, scikit-rf 2.2.0, klayout
-0.30.12, pytest 9.2.0, spicelib 1.6.4; `requirements.txt`), Python 3.12.1 for klayout-pex 0.6.12
+0.30.12, pytest 9.2.0, spicelib 1.6.4, matplotlib 3.11.2 for the sweep plots; `requirements.txt`), Python 3.12.1 for klayout-pex 0.6.12
 (`.venv-kpex`, `scripts/setup_kpex.sh`). Every package used was served by PyPI; none was replaced.
 
 ## Facts the flow relies on (from probes on this machine)

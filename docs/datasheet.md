@@ -11,6 +11,8 @@ Corners each view was run at: **pre**: typ, slow, fast; **post**: typ only (the 
 
 Large-signal figures (power bench, transient at 28 GHz): each point runs with RELTOL 1e-4 and a time-step cap of T/128 and is settled by a stop rule (two successive 5-period windows agree within 0.02 dB in Pout and 0.5 % in PDC; runs of 40 periods, doubled up to a cap of 160; past the cap the point fails). The points each figure is read from are run again with RELTOL ten times tighter and twice the periods, and with half the time-step cap; a figure that either re-run moves by more than 0.05 dB (0.5 PAE points, 0.05 V) is NOT CONVERGED and never meets its row, and every row is judged on the worse of the figure at the step and at half of it. Figures are printed to a precision coarser than that limit; rows are judged on the unrounded value, so a figure printed at its limit (9.0 dB against 9 dB) may miss it. Why the step moves them: the kit's npn13G2 (VBIC, ngspice 45) gives results that move further the smaller the time step once the base-collector junction is forward-biased (saturation). Run here on one npn13G2 (Nx=8, 28 GHz, driven into saturation), a step cap of T/200, T/800, T/3200, T/12800 gave 12.03, 12.01, 11.96, 11.87 dBm; with a copy of the model in which the epi-charge factor qco (1e-18 in the kit) is 0 the same runs gave 12.04, 12.02, 12.00, 12.00 dBm, and self-heating off did not remove it; scaling qco by 4 at a fixed step moved the result as much as dividing the step by 4 did. Read in the public ngspice source (vbicload.c, the Qbcx charge's matrix stamp): the right-hand side gets the integrated current but not the -gbcx Vbcx term that the neighbouring stamps carry, which leaves a spurious base-collector conductance of about 2 C_bcx/h (trapezoidal rule) that grows as the step h shrinks. This reading is not confirmed by a rebuilt ngspice. The qco = 0 copy served the diagnosis only; every figure here is from the kit's model as issued.
 
+Power sweeps (Pout, gain and PAE against Pin, every corner and view run): ![pa_ab power sweeps](pa_ab_power.png) (drawn by `make publish`).
+
 Spirals are simulated with our lumped model computed from the drawn geometry: L from a partial-inductance sum over the drawn bars (Greenhouse; the analysis also prints Mohan's current-sheet expression beside it), series R from the TopMetal2 and TopMetal1 sheet resistances of the SG13G2 Process Specification (section 2.13) with skin effect at 28 GHz, and a pi capacitance to substrate. It is a lumped model with no field solver behind it.
 
 A block with a committed blocks/<block>/parasitics.json has its load and input match back-annotated with that drawn layout's parasitics (README, "Back-annotation").
@@ -21,34 +23,34 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 
 | block | row | class | quantity | limit | view | corner | value | verdict | run |
 |---|---|---|---|---|---|---|---|---|---|
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | typ | -19.22 dB | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | k | binding | k | > 1 | pre | typ | K_min 1.466, delta_max 0.9425 | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.9 dB (worse of: step T/128 10.95, half step 10.95; RELTOL/10 and 2x periods 10.95; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 12.2 dBm (worse of: step T/128 12.23, half step 12.42; RELTOL/10 and 2x periods 12.24; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | typ | 33 % (worse of: step T/128 33.0, half step 33.0; RELTOL/10 and 2x periods 32.9; limit of a move 0.5; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | typ | 16.0 dBm (worse of: step T/128 16.31, half step 16.02; RELTOL/10 and 2x periods 16.22; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.2 V (worse of: step T/128 3.23, half step 3.18; RELTOL/10 and 2x periods 3.21; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | slow | -14.43 dB | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | k | binding | k | > 1 | pre | slow | K_min 1.227, delta_max 0.941 | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 9.0 dB (worse of: step T/128 8.98, half step 8.99; RELTOL/10 and 2x periods 8.98; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 9.6 dBm (worse of: step T/128 9.55, half step 9.88; RELTOL/10 and 2x periods 9.49; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | slow | 27 % (worse of: step T/128 27.5, half step 27.4; RELTOL/10 and 2x periods 27.4; limit of a move 0.5; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | slow | 13.9 dBm (worse of: step T/128 14.03, half step 13.93; RELTOL/10 and 2x periods 13.96; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.7 V (worse of: step T/128 2.73, half step 2.69; RELTOL/10 and 2x periods 2.72; limit of a move 0.05; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | fast | -10.52 dB | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | k | binding | k | > 1 | pre | fast | K_min 1.591, delta_max 0.9476 | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 12.4 dB (worse of: step T/128 12.36, half step 12.36; RELTOL/10 and 2x periods 12.36; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 14.2 dBm (worse of: step T/128 14.22, half step 14.33; RELTOL/10 and 2x periods 14.20; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | fast | 36 % (worse of: step T/128 35.6, half step 35.5; RELTOL/10 and 2x periods 35.6; limit of a move 0.5; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | fast | 17.8 dBm (worse of: step T/128 17.80, half step 17.77; RELTOL/10 and 2x periods 17.80; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 4.0 V (worse of: step T/128 4.04, half step 3.94; RELTOL/10 and 2x periods 4.01; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | post | typ | -10.45 dB | meets | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | k | binding | k | > 1 | post | typ | K_min 1.964, delta_max 0.9083 | meets | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | post | typ | 9.3 dB (worse of: step T/128 9.27, half step 9.27; RELTOL/10 and 2x periods 9.27; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | post | typ | 12.4 dBm (worse of: step T/128 12.45, half step 12.45; RELTOL/10 and 2x periods 12.43; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | post | typ | 33 % (worse of: step T/128 32.9, half step 32.8; RELTOL/10 and 2x periods 32.8; limit of a move 0.5; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | post | typ | 14.8 dBm (worse of: step T/128 14.92, half step 14.84; RELTOL/10 and 2x periods 14.76; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | post | typ | 3.4 V (worse of: step T/128 3.35, half step 3.32; RELTOL/10 and 2x periods 3.27; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | typ | -19.22 dB | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | k | binding | k | > 1 | pre | typ | K_min 1.466, delta_max 0.9425 | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.9 dB (worse of: step T/128 10.95, half step 10.95; RELTOL/10 and 2x periods 10.95; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 12.2 dBm (worse of: step T/128 12.23, half step 12.42; RELTOL/10 and 2x periods 12.24; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | typ | 33 % (worse of: step T/128 33.0, half step 33.0; RELTOL/10 and 2x periods 32.9; limit of a move 0.5; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | typ | 16.0 dBm (worse of: step T/128 16.31, half step 16.02; RELTOL/10 and 2x periods 16.22; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.2 V (worse of: step T/128 3.23, half step 3.18; RELTOL/10 and 2x periods 3.21; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | slow | -14.43 dB | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | k | binding | k | > 1 | pre | slow | K_min 1.227, delta_max 0.941 | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 9.0 dB (worse of: step T/128 8.98, half step 8.99; RELTOL/10 and 2x periods 8.98; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 9.6 dBm (worse of: step T/128 9.55, half step 9.88; RELTOL/10 and 2x periods 9.49; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | slow | 27 % (worse of: step T/128 27.5, half step 27.4; RELTOL/10 and 2x periods 27.4; limit of a move 0.5; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | slow | 13.9 dBm (worse of: step T/128 14.03, half step 13.93; RELTOL/10 and 2x periods 13.96; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.7 V (worse of: step T/128 2.73, half step 2.69; RELTOL/10 and 2x periods 2.72; limit of a move 0.05; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | fast | -10.52 dB | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | k | binding | k | > 1 | pre | fast | K_min 1.591, delta_max 0.9476 | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 12.4 dB (worse of: step T/128 12.36, half step 12.36; RELTOL/10 and 2x periods 12.36; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 14.2 dBm (worse of: step T/128 14.22, half step 14.33; RELTOL/10 and 2x periods 14.20; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | fast | 36 % (worse of: step T/128 35.6, half step 35.5; RELTOL/10 and 2x periods 35.6; limit of a move 0.5; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | fast | 17.8 dBm (worse of: step T/128 17.80, half step 17.77; RELTOL/10 and 2x periods 17.80; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 4.0 V (worse of: step T/128 4.04, half step 3.94; RELTOL/10 and 2x periods 4.01; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | post | typ | -10.45 dB | meets | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | k | binding | k | > 1 | post | typ | K_min 1.964, delta_max 0.9083 | meets | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | post | typ | 9.3 dB (worse of: step T/128 9.27, half step 9.27; RELTOL/10 and 2x periods 9.27; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | post | typ | 12.4 dBm (worse of: step T/128 12.45, half step 12.45; RELTOL/10 and 2x periods 12.43; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | post | typ | 33 % (worse of: step T/128 32.9, half step 32.8; RELTOL/10 and 2x periods 32.8; limit of a move 0.5; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | post | typ | 14.8 dBm (worse of: step T/128 14.92, half step 14.84; RELTOL/10 and 2x periods 14.76; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | post | typ | 3.4 V (worse of: step T/128 3.35, half step 3.32; RELTOL/10 and 2x periods 3.27; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 
 ## Row verdicts over corners
 
@@ -99,30 +101,30 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 | pa_ab_load | Spiral LO: L (lumped model) | analysis | typ | 232.3 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_ab_load | Spiral LO: series R at 28 GHz (lumped model) | analysis | typ | 3.785 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_ab_load | Spiral LO: L by Mohan current sheet + leads (second formula) | analysis | typ | 199.7 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab | S21 at 28 GHz | pre | typ | 10.96 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | S22 at 28 GHz | pre | typ | -14.89 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.039 | pa_ab: sparam/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | P3dB (output 3 dB into compression) | pre | typ | 14.6 dBm (worse of: step T/128 14.60, half step 14.59; RELTOL/10 and 2x periods 14.55; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | IP1dB | pre | typ | 2.281 dBm | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | typ | 35.94 mW | pa_ab: power/pre/typ on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | S21 at 28 GHz | pre | slow | 8.996 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | S22 at 28 GHz | pre | slow | -18.3 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.039 | pa_ab: sparam/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | P3dB (output 3 dB into compression) | pre | slow | 13.0 dBm (worse of: step T/128 13.03, half step 12.96; RELTOL/10 and 2x periods 12.97; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | IP1dB | pre | slow | 1.571 dBm | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | slow | 27.74 mW | pa_ab: power/pre/slow on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | S21 at 28 GHz | pre | fast | 12.36 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | S22 at 28 GHz | pre | fast | -12.51 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.039 | pa_ab: sparam/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | P3dB (output 3 dB into compression) | pre | fast | 15.8 dBm (worse of: step T/128 15.85, half step 15.87; RELTOL/10 and 2x periods 15.82; limit of a move 0.05; converged) | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | IP1dB | pre | fast | 2.86 dBm | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | fast | 46.19 mW | pa_ab: power/pre/fast on DUT netlist sha256:b64c0c89a0 (ngspice-45) |
-| pa_ab | S21 at 28 GHz | post | typ | 9.28 dB | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | S22 at 28 GHz | post | typ | -12.16 dB | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | post | typ | 1.079 | pa_ab: sparam/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | P3dB (output 3 dB into compression) | post | typ | 13.9 dBm (worse of: step T/128 13.95, half step 13.87; RELTOL/10 and 2x periods 13.82; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | IP1dB | post | typ | 4.185 dBm | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
-| pa_ab | PDC at the lowest Pin (all supplies) | post | typ | 34.68 mW | pa_ab: power/post/typ on DUT netlist sha256:dcc0c8aedc (ngspice-45) |
+| pa_ab | S21 at 28 GHz | pre | typ | 10.96 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | S22 at 28 GHz | pre | typ | -14.89 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.039 | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | typ | 14.6 dBm (worse of: step T/128 14.60, half step 14.59; RELTOL/10 and 2x periods 14.55; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | IP1dB | pre | typ | 2.281 dBm | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | typ | 35.94 mW | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | S21 at 28 GHz | pre | slow | 8.996 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | S22 at 28 GHz | pre | slow | -18.3 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.039 | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | slow | 13.0 dBm (worse of: step T/128 13.03, half step 12.96; RELTOL/10 and 2x periods 12.97; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | IP1dB | pre | slow | 1.571 dBm | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | slow | 27.74 mW | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | S21 at 28 GHz | pre | fast | 12.36 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | S22 at 28 GHz | pre | fast | -12.51 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.039 | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | fast | 15.8 dBm (worse of: step T/128 15.85, half step 15.87; RELTOL/10 and 2x periods 15.82; limit of a move 0.05; converged) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | IP1dB | pre | fast | 2.86 dBm | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | fast | 46.19 mW | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | S21 at 28 GHz | post | typ | 9.28 dB | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | S22 at 28 GHz | post | typ | -12.16 dB | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | post | typ | 1.079 | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | P3dB (output 3 dB into compression) | post | typ | 13.9 dBm (worse of: step T/128 13.95, half step 13.87; RELTOL/10 and 2x periods 13.82; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | IP1dB | post | typ | 4.185 dBm | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | PDC at the lowest Pin (all supplies) | post | typ | 34.68 mW | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 
 ## Breakdown reading
 
