@@ -54,6 +54,12 @@ def names() -> list[str]:
     return sorted(p.parent.name for p in BLOCKS.glob("*/block.json"))
 
 
+def tops() -> list[str]:
+    """Blocks that are no other block's child."""
+    kids = {c["block"] for n in names() for c in desc(n)["children"]}
+    return [n for n in names() if n not in kids]
+
+
 @functools.lru_cache(maxsize=None)
 def desc(name: str) -> dict:
     """The validated description of block `name`."""

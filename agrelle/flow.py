@@ -44,15 +44,9 @@ def designs(block: str) -> dict:
     return blocks.load_designs(block)
 
 
-def tops() -> list[str]:
-    """Blocks that are no other block's child."""
-    kids = {c["block"] for n in blocks.names() for c in blocks.desc(n)["children"]}
-    return [n for n in blocks.names() if n not in kids]
-
-
 def views(check: bool = False) -> int:
     bad = []
-    for t in tops():
+    for t in blocks.tops():
         cs = blocks.circuits(t, designs(t))
         if check:
             bad += schematic.check_views(cs, t)

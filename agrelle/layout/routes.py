@@ -50,10 +50,9 @@ def class_currents(records: dict) -> dict[str, tuple[float, float]]:
 
 
 def tops_holding(block: str) -> list[str]:
-    """The blocks that are no other block's child and have `block` under them (itself included)."""
+    """The top blocks (agrelle.blocks.tops) that have `block` under them (itself included)."""
     from agrelle import blocks
-    kids = {c["block"] for n in blocks.names() for c in blocks.desc(n)["children"]}
-    return [t for t in blocks.names() if t not in kids and block in blocks.under(t)]
+    return [t for t in blocks.tops() if block in blocks.under(t)]
 
 
 def class_of(table: dict, dev: str, term: str) -> str | None:
