@@ -24,8 +24,14 @@ block.json keys (all required; an unknown key fails):
   steps       the make steps that run on it as a unit (make <step> BLOCK=<block>)
   faults      [{"name", "patch" (under faults/), "check" (lvs, drc, ring or row:<id>[,<id>]),
                "expect" (fail or pass), "why", "also_pass" (checks that must still pass),
-               "says" (text the failing check must print)}]; each is run on every block with the
-               faults step that holds this block
+               "says" (text the failing check must print; {top} stands for the block it runs on),
+               and optionally "tops" (the top blocks it runs on; default every one holding it)}];
+               each is run on every block with the faults step that holds this block (and, for a
+               sign-off check, that has the layout to check: faults_for)
+Optional key:
+  sized_by    {child block: top block}: children whose design record another top's analysis sizes
+              (a block under several tops has one owner); this top's analysis takes those records
+              from the owner's design files and must not change them (agrelle.flow analysis)
 """
 from __future__ import annotations
 
@@ -41,6 +47,7 @@ from .paths import BUILD, REPO
 BLOCKS = REPO / "blocks"
 KEYS = ("block", "what", "pins", "substrate", "children", "rows", "benches", "corners", "views", "steps",
         "faults")
+OPTIONAL = ("sized_by",)
 VIEWS = ("schematic", "layout", "pre", "post")
 STEPS = ("analysis", "netlist", "sim", "layout", "drc", "lvs", "ring", "pex", "post", "faults")
 CHECKS = ("lvs", "drc", "ring")
@@ -77,7 +84,7 @@ def desc(name: str) -> dict:
 def validate(d: dict, name: str) -> None:
     where = f"blocks/{name}/block.json"
     missing = [k for k in KEYS if k not in d]
-    extra = [k for k in d if k not in KEYS and not k.startswith("_")]
+    extra = [k for k in d if k not in KEYS and k not in OPTIONAL and not k.startswith("_")]
     if missing or extra:
         raise BlockError(f"{where}: missing {missing}, unknown {extra}")
     if d["block"] != name:
@@ -99,10 +106,15 @@ def validate(d: dict, name: str) -> None:
         bad = [p for p in b["pins"].values() if p not in d["pins"]]
         if bad:
             raise BlockError(f"{where}: bench {bname} maps to pins {bad} the block does not have")
+    for child, owner in (d.get("sized_by") or {}).items():
+        if child not in {c["block"] for c in d["children"]}:
+            raise BlockError(f"{where}: sized_by names {child}, which is not a child")
+        if owner == name:
+            raise BlockError(f"{where}: sized_by names the block itself as the owner of {child}")
     for f in d["faults"]:
         need = {"name", "patch", "check", "expect", "why", "also_pass", "says"}
-        if set(f) != need:
-            raise BlockError(f"{where}: fault {f.get('name')} needs exactly {sorted(need)}")
+        if not need <= set(f) or set(f) - need - {"tops"}:
+            raise BlockError(f"{where}: fault {f.get('name')} needs exactly {sorted(need)} (and may have tops)")
         if f["expect"] not in ("fail", "pass"):
             raise BlockError(f"{where}: fault {f['name']} expects {f['expect']!r}")
         if f["check"] not in CHECKS and not f["check"].startswith("row:"):
@@ -199,6 +211,58 @@ def select(step: str, block: str | None) -> list[str]:
     return holding(step)
 
 
+SIGNOFF_STEP = {"lvs": "lvs", "drc": "drc", "ring": "ring"}
+
+
+def _fault_on(f: dict, top: str) -> dict:
+    return dict(f, says=f["says"].replace("{top}", top))
+
+
+def _faults_split(top: str) -> tuple[list, list]:
+    """(faults that run on top, faults that would but need a layout top does not have), each as
+    (owning block, fault); faults whose "tops" do not name top are in neither."""
+    run, not_run = [], []
+    for n in under(top):
+        for f in desc(n)["faults"]:
+            if "tops" in f and top not in f["tops"]:
+                continue
+            if f["check"] in SIGNOFF_STEP and SIGNOFF_STEP[f["check"]] not in desc(top)["steps"]:
+                not_run.append((n, f))
+            else:
+                run.append((n, _fault_on(f, top)))
+    return run, not_run
+
+
 def faults_for(top: str) -> list[tuple[str, dict]]:
-    """(owning block, fault) for every planted fault of top and the blocks under it."""
-    return [(n, f) for n in under(top) for f in desc(n)["faults"]]
+    """(owning block, fault) for every planted fault of top and the blocks under it that runs on top:
+    its "tops" (if given) name top, and a sign-off check (lvs, drc, ring) runs only on a top whose
+    steps list that check (a top with no layout yet: faults_not_run lists them)."""
+    return _faults_split(top)[0]
+
+
+def faults_not_run(top: str) -> list[tuple[str, dict]]:
+    """(owning block, fault) of the faults under top that would run on it but cannot yet: their
+    sign-off check needs a layout top does not have. The unmet list prints them."""
+    return _faults_split(top)[1]
+
+
+def sized_by(top: str) -> dict:
+    """{child: owner top} of the children top takes from another top's analysis."""
+    return dict(desc(top).get("sized_by") or {})
+
+
+def analysis_order(names_: list[str]) -> list[str]:
+    """Tops ordered so that each comes after the tops that size its shared children."""
+    out: list[str] = []
+
+    def visit(n, path):
+        if n in out:
+            return
+        if n in path:
+            raise BlockError(f"sized_by cycle: {' -> '.join(path + [n])}")
+        for owner in sized_by(n).values():
+            visit(owner, path + [n])
+        out.append(n)
+    for n in names_:
+        visit(n, [])
+    return [n for n in out if n in names_] + [n for n in names_ if n not in out]

@@ -62,6 +62,7 @@ class RowVerdict:
     best: dict = field(default_factory=dict)
     required: list[str] = field(default_factory=list)  # the corners the view is checked at
     decimals: int | None = None      # printed decimals of a large-signal figure (its convergence limit)
+    why: str = ""                    # for "not built": what is not built
 
     def line(self) -> str:
         r = self.row
@@ -75,6 +76,8 @@ class RowVerdict:
         if self.status == "not built":
             if not self.block:
                 return f"{head}: NOT BUILT (no block is held against it yet; bench {r.bench})"
+            if self.why:
+                return f"{head}: NOT BUILT ({self.why})"
             return f"{head}: NOT BUILT (no bench yet: {r.bench})"
         if self.status == "no figure":
             return (f"{head}: NO FIGURE: bench {r.bench} is built but gave no figure at "
@@ -175,6 +178,16 @@ def holders() -> dict[str, list[str]]:
     return out
 
 
+def block_views(b: str) -> list[str]:
+    """The views a block's description lists; a name the registry does not know (a gate test's block)
+    is taken to have every view."""
+    from . import blocks
+    try:
+        return list(blocks.desc(b)["views"])
+    except blocks.BlockError:
+        return ["schematic", "layout", "pre", "post"]
+
+
 def judge_all(figures: list[dict], table_path: Path = spec.TABLE, held: dict | None = None) -> list[RowVerdict]:
     """Every row of the table, for every block held against it, in every view of the table; a row no
     block holds is one 'not built' verdict per view."""
@@ -190,6 +203,9 @@ def judge_all(figures: list[dict], table_path: Path = spec.TABLE, held: dict | N
             for b in held.get(r.id) or [""]:
                 if not b:
                     out.append(RowVerdict(r, view, "", "not built"))
+                elif view not in block_views(b):
+                    out.append(RowVerdict(r, view, b, "not built", required=list(vd["required_corners"]),
+                                          why=f"the {view} view of {b} is not built yet"))
                 else:
                     out.append(judge_row(r, view, figures, vd["required_corners"], b))
     return out
@@ -230,11 +246,44 @@ def load_items(path: Path = ITEMS) -> list[dict]:
     return items
 
 
-def unmet_lines(verdicts: list[RowVerdict], items: list[dict]) -> list[str]:
+def judge_target(rec: dict) -> bool:
+    """A figure's own target (analysis targets of the thesis, the ICMAX limit): True when met. A target
+    without a sense, a limit or a finite value cannot be judged (CheckInputError)."""
+    t = rec.get("target")
+    if not isinstance(t, dict) or t.get("sense") not in (">", ">=", "<", "<=") or \
+            not isinstance(t.get("limit"), (int, float)):
+        raise CheckInputError(f"figure {rec.get('quantity')!r}: target {t!r} cannot be judged")
+    v = rec.get("value")
+    if not isinstance(v, (int, float)) or v != v or v in (float("inf"), float("-inf")):
+        raise CheckInputError(f"figure {rec.get('quantity')!r} has no finite value to judge its target")
+    lim = t["limit"]
+    return {">": v > lim, ">=": v >= lim, "<": v < lim, "<=": v <= lim}[t["sense"]]
+
+
+def target_lines(figures: list[dict]) -> list[str]:
+    """One line for each figure whose target is missed, with its block, view, corner and value."""
+    out = []
+    for f in figures:
+        if "target" in f and not judge_target(f):
+            t = f["target"]
+            out.append(f"[target] {f['block']} ({f['view']}, {f['corner']}): {f['quantity']} {t['sense']} "
+                       f"{t['limit']:g} {f['unit']} ({t.get('source', '')}): {f['value']:g} {f['unit']}: MISSED")
+    return out
+
+
+def unmet_lines(verdicts: list[RowVerdict], items: list[dict], figures: list[dict] | None = None) -> list[str]:
     lines = []
     for v in verdicts:
         if v.status != "met":
             lines.append(v.line())
+    lines += target_lines(figures or [])
+    from . import blocks
+    for top in blocks.names():
+        if "faults" not in blocks.desc(top)["steps"]:
+            continue
+        for owner, f in blocks.faults_not_run(top):
+            lines.append(f"[not built] fault {f['name']} ({owner}) on {top}: its {f['check']} check needs a layout "
+                         f"of {top}, which is not drawn yet")
     for it in items:
         if it["status"] == "not built":
             lines.append(f"[not built] {it['id']}: {it['what']} -- {it['why']}")
@@ -268,7 +317,7 @@ def main(argv=None) -> int:
         print(("  ok   " if v.status == "met" else "  --   ") + v.line())
     reg = regressions(verdicts, met_once)
     nofig = [v for v in verdicts if v.block and v.status in ("no figure", "incomplete")]
-    lines = unmet_lines(verdicts, items)
+    lines = unmet_lines(verdicts, items, figs)
     na = [it for it in items if it["status"] == "not applicable"]
     print(f"\n== UNMET LIST ({len(lines)} items; no release while it holds one)")
     for l in lines:

@@ -101,6 +101,36 @@ def value_text(f: dict) -> str:
             f"limit of a move {f['moves']['limit']:g}; {conv})")
 
 
+def side_by_side(figs: list[dict], rows: dict) -> list[str]:
+    """The specification rows of every stage held against them, one column per stage, at each view
+    and corner (every stage beside the others)."""
+    from . import blocks
+    stages = [b for b in blocks.names() if blocks.desc(b)["rows"]]
+    if len(stages) < 2:
+        return []
+    L = ["", "## The stages side by side", "",
+         "Each cell: the figure and its verdict; '-' where the stage has no figure in that view and corner "
+         "(the view is not built for it: unmet list).", "",
+         "| row | view | corner | " + " | ".join(stages) + " |", "|---|---|---|" + "---|" * len(stages)]
+    views = sorted({f["view"] for f in figs if f.get("row")}, key=lambda v: ("pre", "post").index(v)
+                   if v in ("pre", "post") else 9)
+    for rid, r in rows.items():
+        for view in views:
+            for c in [x["name"] for x in spec.corners()]:
+                cells = []
+                for b in stages:
+                    f = [x for x in figs if x.get("row") == rid and x["block"] == b and x["view"] == view
+                         and x["corner"] == c]
+                    if not f:
+                        cells.append("-")
+                        continue
+                    vd = verdict.judge(f[0], r)
+                    cells.append(f"{value_text(f[0]).split(' (')[0]} {'' if vd == 'meets' else vd.upper()}".strip())
+                if any(x != "-" for x in cells):
+                    L.append(f"| {rid} | {view} | {c} | " + " | ".join(cells) + " |")
+    return L
+
+
 def render(figs: list[dict]) -> str:
     verdicts = check.judge_all(figs)
     items = check.load_items()
@@ -141,6 +171,7 @@ def render(figs: list[dict]) -> str:
         word = {"meets": "meets", "misses": "MISSES", "not converged": "NOT CONVERGED (never met)"}[vd]
         L.append(f"| {f['block']} | {r.id} | {r.klass} | {r.quantity} | {lim} | {f['view']} | {f['corner']} | "
                  f"{value_text(f)} | {word} | {f['run']} |")
+    L += side_by_side(figs, rows)
     L += ["", "## Row verdicts over corners", ""]
     for v in verdicts:
         L.append(f"- {'met' if v.status == 'met' else v.status.upper()}: {v.line()}")
@@ -163,7 +194,7 @@ def render(figs: list[dict]) -> str:
           "## Not built or not met", "",
           "The unmet list that CI prints (python -m agrelle.check) holds every row above not met at every checked "
           "corner and every item of the brief not built yet:", ""]
-    for line in check.unmet_lines(verdicts, items):
+    for line in check.unmet_lines(verdicts, items, figs):
         L.append(f"- {line}")
     return "\n".join(L) + "\n"
 

@@ -148,7 +148,16 @@ def _power_figs(pw: dict) -> list[tuple]:
         if key in _AT:
             extra["at"] = {"Pin_dBm": _r(pw[_AT[key]])}
         out.append((row, worse(base, half, sense), unit, quantity, extra))
+    icmax = pw.get("icmax_a")
+    if icmax is None:
+        raise blocks.BlockError("power bench result has no ICMAX limit for its output devices")
     out += [
+        (None, pw["icc_dc_max_a"] * 1e3, "mA", "Greatest DC collector (VCC) current over the sweep, overdrive "
+         "included", {"at": {"Pin_dBm": _r(pw["icc_dc_max_pin_dbm"])},
+                      "target": {"sense": "<", "limit": _r(icmax * 1e3), "judged_at": "every corner",
+                                 "source": "NPN13G2_ICMAX 3.5 mA at 0.07 x 0.9 um2 scaled by emitter length "
+                                           "(SG13G2 Process Specification, section 3.1)"},
+                      "margin_mA": _r((icmax - pw["icc_dc_max_a"]) * 1e3)}),
         (None, pw["ip1db_dbm"], "dBm", "IP1dB", {}),
         (None, pw["table"][0]["pdc_w"] * 1e3, "mW", "PDC at the lowest Pin (all supplies)", {}),
     ]
@@ -184,10 +193,35 @@ def vce_pairs(dut: Dut, probes: dict) -> list[tuple[str, str]]:
     return [(n[0], n[2]) for n in found.values()]
 
 
+ICMAX_PER_EMITTER_A = 3.5e-3   # NPN13G2_ICMAX at AE = 0.07 x 0.9 um2 (SG13G2 Process Specification, section 3.1);
+                               # one npn13G2 emitter is 0.07 x 0.9 um2, so the limit scales by emitter count
+
+
+def output_emitters(dut: Dut, probes: dict) -> int:
+    """Emitters of the output devices the power probe names (Nx and m of each npn13G2 instance line)."""
+    import re
+    names = probes.get("output_devices") or []
+    text = dut.include.read_text()
+    total = 0
+    for n in names:
+        pat = re.compile(rf"^\s*X(?:[A-Za-z]_)?{re.escape(n)}\s.*\bnpn13G2\b(.*)$", re.I | re.M)
+        hits = pat.findall(text)
+        if len(hits) != 1:
+            raise blocks.BlockError(f"{dut.include.name}: output device {n} found {len(hits)} times")
+        nx = re.search(r"\bNx\s*=\s*(\d+)", hits[0], re.I)
+        m = re.search(r"\bm\s*=\s*(\d+)", hits[0], re.I)
+        if not nx:
+            raise blocks.BlockError(f"{dut.include.name}: output device {n} has no Nx")
+        total += int(nx.group(1)) * (int(m.group(1)) if m else 1)
+    return total
+
+
 def _run_power(dut: Dut, corner: str, sup: dict, probes: dict, tag: str) -> dict:
     cond = spec.conditions()
-    return power.power_sweep(dut, corner, vcc=sup["vcc"], ibias=sup["ibias"], tag=tag, f0=cond["f0"],
-                             vce_pairs=vce_pairs(dut, probes), workers=2)
+    out = power.power_sweep(dut, corner, vcc=sup["vcc"], ibias=sup["ibias"], tag=tag, f0=cond["f0"],
+                            vce_pairs=vce_pairs(dut, probes), workers=2)
+    out["icmax_a"] = ICMAX_PER_EMITTER_A * output_emitters(dut, probes)
+    return out
 
 
 # bench name (spec/table.json "bench") -> (runner, figures). A row whose bench is not here is not built.
@@ -307,12 +341,19 @@ def rowcheck(block: str, rows: list[str], workers: int = 3) -> int:
 
 
 def analysis(block: str) -> None:
+    """The block's analysis; it writes the design file of itself and every block under it except those
+    another top sizes (block.json "sized_by"), whose records it must hand back unchanged."""
     run = run_dir(block, "analysis")
     recs, figs, rep = blocks.module(block, "analysis").analyse(run)
     missing = [n for n in blocks.under(block) if n not in recs]
     if missing:
         raise blocks.BlockError(f"{block}'s analysis returned no design for {missing}")
-    for p in blocks.save_designs({n: recs[n] for n in blocks.under(block)}):
+    shared = blocks.sized_by(block)
+    for n, owner in shared.items():
+        on_file = blocks.load_designs(n)[n]
+        if recs[n] != on_file:
+            raise blocks.BlockError(f"{block}'s analysis changed {n}, which {owner}'s analysis sizes")
+    for p in blocks.save_designs({n: recs[n] for n in blocks.under(block) if n not in shared}):
         print(f"wrote {p}")
     (BUILD / block / "figures_analysis.json").write_text(json.dumps(figs, indent=1) + "\n")
     (run / "report.txt").write_text("\n".join(rep) + "\n")
@@ -336,7 +377,10 @@ def main(argv=None) -> int:
         if a.step == "figures":
             print(merge())
             return 0
-        for b in blocks.select(a.step, a.block):
+        todo = blocks.select(a.step, a.block)
+        if a.step == "analysis":
+            todo = blocks.analysis_order(todo)
+        for b in todo:
             if a.step == "analysis":
                 analysis(b)
             elif a.step == "netlist":

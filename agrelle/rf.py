@@ -13,6 +13,7 @@ fundamental without any visible sign.
 """
 from __future__ import annotations
 
+import math
 import numpy as np
 
 
@@ -183,3 +184,34 @@ def time_mean(t, y, t0: float, t1: float) -> float:
     tt = np.concatenate(([t0], t[inside], [t1]))
     yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
     return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def max_gain_db(s) -> tuple[float, str]:
+    """Maximum available gain of a two-port at one frequency (s: 2x2) when it is unconditionally
+    stable (K > 1 and |Delta| < 1): MAG = |S21/S12| (K - sqrt(K^2 - 1)); otherwise the maximum stable
+    gain MSG = |S21/S12|. Returns (dB, "MAG" or "MSG")."""
+    s = np.asarray(s, dtype=complex)
+    if s.shape != (2, 2) or not np.all(np.isfinite(s)):
+        raise RFError(f"max_gain_db needs one finite 2x2 S matrix, got shape {s.shape}")
+    st = stability(s)
+    k, d = float(st["K"][0]), float(st["delta_abs"][0])
+    ratio = abs(s[1, 0] / s[0, 1])
+    if k > 1 and d < 1:
+        return 10 * math.log10(ratio * (k - math.sqrt(k * k - 1))), "MAG"
+    return 10 * math.log10(ratio), "MSG"
+
+
+def unilateral_gain_db(s) -> float:
+    """Mason's unilateral power gain U of a two-port at one frequency (s: 2x2), from its S-parameters:
+    U = |S21/S12 - 1|^2 / (2 K |S21/S12| - 2 Re(S21/S12)). U does not change when lossless reciprocal
+    networks are added around the two-port, so the drop of U when a part is added is that part's
+    loss (a gain budget that also holds where the part is not unconditionally stable)."""
+    s = np.asarray(s, dtype=complex)
+    if s.shape != (2, 2) or not np.all(np.isfinite(s)):
+        raise RFError(f"unilateral_gain_db needs one finite 2x2 S matrix, got shape {s.shape}")
+    k = float(stability(s)["K"][0])
+    r = s[1, 0] / s[0, 1]
+    den = 2 * k * abs(r) - 2 * r.real
+    if not den > 0:
+        raise RFError(f"U undefined (denominator {den:.3g})")
+    return 10 * math.log10(abs(r - 1) ** 2 / den)

@@ -30,7 +30,8 @@ def test_descriptions_against_the_specification():
         assert set(d["rows"]) <= rows, n
         if d["rows"]:
             assert d["corners"] == corners, f"{n}: corners {d['corners']} are not the table's {corners}"
-            assert {"pre", "post"} <= set(d["views"])
+            assert "pre" in set(d["views"])
+            assert ("post" in d["views"]) == ("layout" in d["views"]), n
         for bname in d["benches"]:
             assert any(spec.row(r).bench == bname for r in d["rows"]), f"{n}: bench {bname} serves no row it holds"
 

@@ -148,7 +148,8 @@ def full_set(skip=()):
 def test_main_exit_codes(tmp_path):
     figs = tmp_path / "f.json"
     met = tmp_path / "m.json"
-    recs = [f for f in full_set() if not (f["row"] == "op1db" and f["view"] == "pre" and f["corner"] == "slow")]
+    recs = [f for f in full_set() if not (f["row"] == "op1db" and f["view"] == "pre" and f["corner"] == "slow"
+                                          and f["block"] == "pa_ab")]
     recs.append(fig("op1db", "slow", 9.0))
     figs.write_text(json.dumps({"figures": recs}))
     met.write_text(json.dumps({"met": {}}))

@@ -18,6 +18,7 @@ def fake_sweep(base: dict, half: dict, tight: dict | None = None) -> dict:
     conv = {k: all(abs(moves[n][k]) <= power.CONVERGENCE_LIMITS[k] for n in moves) for k in KEYS}
     pw = {**base, "ip1db_dbm": base["op1db_dbm"] - 9, "ip3db_dbm": base["p3db_dbm"] - 7,
           "pae_peak_pin_dbm": 5.0, "psat_pin_dbm": 15.0, "vce_peak_pin_dbm": 16.0,
+          "icmax_a": 0.105, "icc_dc_max_a": 0.040, "icc_dc_max_pin_dbm": 5.0,
           "table": [{"pdc_w": 0.036}], "numerics": power.Numerics(), "numerics_text": power.Numerics().text(),
           "stop_rule": "test"}
     pw["convergence"] = {"limits": dict(power.CONVERGENCE_LIMITS), "converged": conv,
@@ -96,6 +97,7 @@ def test_benches_follow_the_table(tmp_path, monkeypatch):
     monkeypatch.setattr(flow.sparam, "run_sparam", lambda dut, c, **kw: seen.setdefault("sp", kw))
     monkeypatch.setattr(flow.power, "power_sweep", lambda dut, c, **kw: seen.setdefault("pw", kw))
     monkeypatch.setattr(flow, "vce_pairs", lambda dut, probes: [("x1.col", "0")])
+    monkeypatch.setattr(flow, "output_emitters", lambda dut, probes: 30)
     flow._run_sparam(None, "typ", {"vcc": 1.5, "ibias": 1e-3}, {}, "t")
     flow._run_power(None, "typ", {"vcc": 1.5, "ibias": 1e-3}, {}, "t")
     assert seen["sp"]["f0"] == 30e9 and (seen["sp"]["f_start"], seen["sp"]["f_stop"]) == (2e9, 90e9)

@@ -9,7 +9,7 @@ def table(pouts, paes, vces, gains=None):
     n = len(pouts)
     gains = gains or [10.0, 10.0] + [10.0 - i for i in range(1, n - 1)]
     return [{"pin_dbm": -10.0 + i, "pout_dbm": pouts[i], "gain_db": gains[i], "pae_pct": paes[i],
-             "vce_peak_v": vces[i]} for i in range(n)]
+             "vce_peak_v": vces[i], "icc_dc_a": 0.03 + 0.001 * vces[i]} for i in range(n)]
 
 
 @pytest.mark.parametrize("rev", [False, True])

@@ -147,6 +147,7 @@ def analyse_point(t_raw, raw: dict, t_lin, lin: dict, *, pin_dbm: float, f0: flo
     return {
         "pin_dbm": pin_dbm, "pavail_w": pav, "pout_w": pout, "pout_dbm": pout_dbm,
         "gain_db": pout_dbm - pin_dbm, "pdc_w": pdc, "pdc_vcc_w": pdc_vcc, "pdc_ibias_w": pdc_ib,
+        "icc_dc_a": icc_dc,
         "pae_pct": 100.0 * (pout - pav) / pdc, "vce_peak_v": vce_peak,
         "pin_delivered_dbm": float(rf.w_to_dbm(pin_del)) if pin_del > 0 else float("-inf"),
         "pout_harmonic_sum_w": p_harm, "pout_time_domain_w": p_td, "pdc_time_domain_w": pdc_td,
@@ -481,7 +482,9 @@ def sweep_figures(table: list[dict], ss_tol_db: float = 0.1) -> dict:
     i_sat = int(np.argmax(pout))
     i_pae = int(np.argmax([p["pae_pct"] for p in table]))
     i_vce = int(np.argmax([p["vce_peak_v"] for p in table]))
+    i_icc = int(np.argmax([p["icc_dc_a"] for p in table]))
     return {
+        "icc_dc_max_a": float(table[i_icc]["icc_dc_a"]), "icc_dc_max_pin_dbm": float(pin[i_icc]),
         "gain_ss_db": g_ss, "ss_delta_db": ss_delta, "flags": flags,
         "ip1db_dbm": ip1, "op1db_dbm": op1, "ip3db_dbm": ip3, "p3db_dbm": op3,
         "psat_dbm": float(pout[i_sat]), "psat_pin_dbm": float(pin[i_sat]),

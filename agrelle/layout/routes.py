@@ -50,9 +50,11 @@ def class_currents(records: dict) -> dict[str, tuple[float, float]]:
 
 
 def tops_holding(block: str) -> list[str]:
-    """The top blocks (agrelle.blocks.tops) that have `block` under them (itself included)."""
+    """The top blocks (agrelle.blocks.tops) with a layout step that have `block` under them (itself
+    included). A top not laid out yet does not size the shared cells' wires
+    until it is: the unmet list carries its layout as not built."""
     from agrelle import blocks
-    return [t for t in blocks.tops() if block in blocks.under(t)]
+    return [t for t in blocks.tops() if block in blocks.under(t) and "layout" in blocks.desc(t)["steps"]]
 
 
 def class_of(table: dict, dev: str, term: str) -> str | None:

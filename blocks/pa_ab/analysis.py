@@ -75,35 +75,36 @@ def worked_resonance_check(f0: float = F0) -> list[dict]:
 
 
 # ---------------------------------------------------------------- decks of the stage's parts
-def _children(skip: tuple = ()) -> list[dict]:
-    return [c for c in blocks.desc(NAME)["children"] if c["inst"] not in skip]
+def _children(skip: tuple = (), top: str = NAME) -> list[dict]:
+    return [c for c in blocks.desc(top)["children"] if c["inst"] not in skip]
 
 
-def _node(net: str) -> str:
-    return "0" if net == blocks.desc(NAME)["substrate"] else net.lower()
+def _node(net: str, top: str = NAME) -> str:
+    return "0" if net == blocks.desc(top)["substrate"] else net.lower()
 
 
-def _inst_lines(net_text: str, skip: tuple = (), overrides: dict | None = None) -> str:
-    """Instance lines of this block's children (all but `skip`), nodes = the top's net names in lower
-    case (GND -> 0), in each child's subcircuit-line order."""
+def _inst_lines(net_text: str, skip: tuple = (), overrides: dict | None = None, top: str = NAME) -> str:
+    """Instance lines of the top's children (all but `skip`), nodes = the top's net names in lower
+    case (GND -> 0), in each child's subcircuit-line order. The stages built on pa_ab's input network
+    (pa_f1) call these with their own top."""
     out = []
-    for c in _children(skip):
-        nodes = {p: (overrides or {}).get(n, _node(n)) for p, n in c["nets"].items()}
+    for c in _children(skip, top):
+        nodes = {p: (overrides or {}).get(n, _node(n, top)) for p, n in c["nets"].items()}
         out.append(circuit.instance(c["inst"], c["block"], nodes, net_text))
     return "\n".join(out)
 
 
-def zin_at_min(circuits: dict, rec: Design, run: Path, corner: str = "typ") -> complex:
+def zin_at_min(circuits: dict, rec, run: Path, corner: str = "typ", top: str = NAME) -> complex:
     """Input impedance at MIN (looking into RB||CB, the feed, the core and the load with a 50-ohm
     RFOUT) at f0, from an AC run of the real blocks with the bias applied."""
-    net = circuit.netlist(circuits, NAME, "sim")
+    net = circuit.netlist(circuits, top, "sim")
     deck = f"""* Zin at MIN
 {corners.deck_lines(corner)}
-{circuit.spiral_models(circuits, NAME, F0)}
+{circuit.spiral_models(circuits, top, F0)}
 {net}
-VCC vcc 0 {rec.vcc}
+VCC vcc 0 {rec.vcc * corners.get(corner).vcc_scale}
 IB 0 ibias {rec.ibias}
-{_inst_lines(net, skip=("XIN",))}
+{_inst_lines(net, skip=("XIN",), top=top)}
 RL rfout 0 {Z0}
 IIN 0 min dc 0 ac 1
 .control
@@ -118,17 +119,17 @@ quit
     return complex(ngspice.read_raw(run / "zin_data.raw", plots=1)[0].vec("v(min)")[0])
 
 
-def mirror_icq(circuits: dict, rec: Design, ib: float, run: Path, corner: str = "typ") -> float:
+def mirror_icq(circuits: dict, rec, ib: float, run: Path, corner: str = "typ", top: str = NAME) -> float:
     """Collector current of the core with the mirror at IBIAS = ib (DC run of pa_bias and pa_core,
     the collector tied to VCC through a 0-V source)."""
-    net = circuit.netlist(circuits, NAME, "sim")
+    net = circuit.netlist(circuits, top, "sim")
     deck = f"""* mirror
 {corners.deck_lines(corner)}
-{circuit.spiral_models(circuits, NAME, F0)}
+{circuit.spiral_models(circuits, top, F0)}
 {net}
-VCC vcc 0 {rec.vcc}
+VCC vcc 0 {rec.vcc * corners.get(corner).vcc_scale}
 IB 0 ibias {ib}
-{_inst_lines(net, skip=("XIN", "XLOAD"))}
+{_inst_lines(net, skip=("XIN", "XLOAD"), top=top)}
 VM vcc col 0
 .control
 set filetype=binary

@@ -1,0 +1,1 @@
+"""Block pa_f1 (blocks/pa_f1/block.json)."""

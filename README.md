@@ -2,15 +2,24 @@
 
 This repository holds Agrelle's 28 GHz power-amplifier work on the IHP SG13G2 open kit, with every
 step from hand analysis to post-layout figures written as code that fails on a miss. The
-specification is the Agrelle product brief's (section "Specification"). Today the class-AB form of
-the stage, `pa_ab`, is built end to end; the inverse class-F stage, the driver (VGA), the bias
-sequencer and the chain come next, each as blocks on the same flow. What is not built yet is printed
+specification is the Agrelle product brief's (section "Specification"). The class-AB form of the
+stage, `pa_ab`, is built end to end (the comparison variant); the product's inverse class-F stage,
+`pa_f1`, is built before layout (analysis, schematic, benches at three corners, planted faults) on the
+very same input network, bias and core blocks; its layout, the driver (VGA), the bias sequencer and
+the chain come next, each as blocks on the same flow. What is not built yet is printed
 by CI on the unmet list (`make unmet`), with its reason.
 
 ## Blocks (one folder each under `blocks/`)
 
+- `pa_f1` (pins RFIN RFOUT VCC IBIAS GND): the inverse class-F stage, the block the specification is
+  about: pa_in, pa_bias and pa_core as sized by pa_ab's analysis (its description's `sized_by`), and
+  `pa_f1_load`; held against the specification's stage rows; schematic and pre-layout views so far.
+- `pa_f1_load`: parallel network LP1 || CP1 - LP2 || CP2 - LP3 from the collector to VCC, series network
+  LS || CS (2f0 tank) - COM to RFOUT, shunt spiral LO at RFOUT (the step down from 50 ohm to Ropt), CDEC
+  (Class-AB, F and F-1 PAs at 28 GHz thesis, section 3.6.5; blocks/pa_f1/notes.md).
 - `pa_ab` (pins RFIN RFOUT VCC IBIAS GND; the substrate is GND through the rings): the class-AB
-  stage, composed of the four blocks below; held against the specification's stage rows.
+  stage, composed of the four blocks below; held against the specification's stage rows; its rows
+  once met keep gating.
 - `pa_in`: DC block CDC and pi match CIM1 - LIM - CIM2 (cap_cmim, our spiral).
 - `pa_bias`: mirror reference QREF (npn13G2, diode-connected, fed from IBIAS), CREF, feed RBB (rppd)
   + LBB (our spiral) to the base, stabiliser RB (rppd) || CB (cap_cmim) between the match and the base.
@@ -45,7 +54,7 @@ closing note (`issues stops`).
 
 ## Adding a block
 
-1. Make `blocks/<name>/` with `block.json` (copy a sibling's keys), `design.py` (class `Design`) and, for a leaf, `topology.py` (`circuit(design, desc)`).
+1. Make `blocks/<name>/` with `block.json` (copy a sibling's keys), `design.py` (class `Design`) and, for a leaf, `topology.py` (`circuit(design, desc)`). A top that reuses blocks another top sizes names them in `sized_by` ({child: owner}); its analysis takes their records from the owner's design files and the flow refuses a change to them.
 2. Write `analysis.py` (returns its `Design`; a top block's `analyse(run)` returns every record under it) and `layout.py` (floorplan, drawing, routing; expose named ports).
 3. Run `make views` and commit the views; list its planted faults in `block.json` with their patches under `faults/`.
 4. Only a new device kind (`agrelle/devices.py`) or a new bench (`BENCHES` in `agrelle/flow.py`) touches the shared package.

@@ -11,13 +11,13 @@ Corners each view was run at: **pre**: typ, slow, fast; **post**: typ only (the 
 
 Large-signal figures (power bench, transient at 28 GHz): each point runs with RELTOL 1e-4 and a time-step cap of T/128 and is settled by a stop rule (two successive 5-period windows agree within 0.02 dB in Pout and 0.5 % in PDC; runs of 40 periods, doubled up to a cap of 160; past the cap the point fails). The points each figure is read from are run again with RELTOL ten times tighter and twice the periods, and with half the time-step cap; a figure that either re-run moves by more than 0.05 dB (0.5 PAE points, 0.05 V) is NOT CONVERGED and never meets its row, and every row is judged on the worse of the figure at the step and at half of it. Figures are printed to a precision coarser than that limit; rows are judged on the unrounded value, so a figure printed at its limit (9.0 dB against 9 dB) may miss it. Why the step moves them: the kit's npn13G2 (VBIC, ngspice 45) gives results that move further the smaller the time step once the base-collector junction is forward-biased (saturation). Run here on one npn13G2 (Nx=8, 28 GHz, driven into saturation), a step cap of T/200, T/800, T/3200, T/12800 gave 12.03, 12.01, 11.96, 11.87 dBm; with a copy of the model in which the epi-charge factor qco (1e-18 in the kit) is 0 the same runs gave 12.04, 12.02, 12.00, 12.00 dBm, and self-heating off did not remove it; scaling qco by 4 at a fixed step moved the result as much as dividing the step by 4 did. Read in the public ngspice source (vbicload.c, the Qbcx charge's matrix stamp): the right-hand side gets the integrated current but not the -gbcx Vbcx term that the neighbouring stamps carry, which leaves a spurious base-collector conductance of about 2 C_bcx/h (trapezoidal rule) that grows as the step h shrinks. This reading is not confirmed by a rebuilt ngspice. The qco = 0 copy served the diagnosis only; every figure here is from the kit's model as issued.
 
-Power sweeps (Pout, gain and PAE against Pin, every corner and view run): ![pa_ab power sweeps](pa_ab_power.png) (drawn by `make publish`).
+Power sweeps (Pout, gain and PAE against Pin, every corner and view run): ![pa_ab power sweeps](pa_ab_power.png), ![pa_f1 power sweeps](pa_f1_power.png) (drawn by `make publish`).
 
 Spirals are simulated with our lumped model computed from the drawn geometry: L from a partial-inductance sum over the drawn bars (Greenhouse; the analysis also prints Mohan's current-sheet expression beside it), series R from the TopMetal2 and TopMetal1 sheet resistances of the SG13G2 Process Specification (section 2.13) with skin effect at 28 GHz, and a pi capacitance to substrate. It is a lumped model with no field solver behind it.
 
 A block with a committed blocks/<block>/parasitics.json has its load and input match back-annotated with that drawn layout's parasitics (README, "Back-annotation").
 
-Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): pa_in, pa_bias, pa_core, pa_ab_load; **pa_ab_load** = class-AB load: shunt spiral LP to VCC, series CS and shunt spiral LO (L-section to Ropt), VCC decoupling CDEC; **pa_bias** = bias: mirror reference QREF with CREF, base feed RBB + LBB, stabiliser RB || CB between the match and the base; **pa_core** = output device array: n_dev x npn13G2 in parallel, each in its own substrate ring; **pa_in** = input DC block CDC and pi match CIM1 - LIM - CIM2 from RFIN to the base network (MIN)
+Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): pa_in, pa_bias, pa_core, pa_ab_load; **pa_ab_load** = class-AB load: shunt spiral LP to VCC, series CS and shunt spiral LO (L-section to Ropt), VCC decoupling CDEC; **pa_bias** = bias: mirror reference QREF with CREF, base feed RBB + LBB, stabiliser RB || CB between the match and the base; **pa_core** = output device array: n_dev x npn13G2 in parallel, each in its own substrate ring; **pa_f1** = inverse class-F 28 GHz stage (the product's stage): pa_in, pa_bias, pa_core (the very blocks of pa_ab, sized by pa_ab's analysis), pa_f1_load; **pa_f1_load** = inverse class-F load: parallel network LP1||CP1 - LP2||CP2 - LP3 from the collector to VCC, series network LS||CS (2f0 tank) - COM to RFOUT, shunt spiral LO at RFOUT, VCC decoupling CDEC; **pa_in** = input DC block CDC and pi match CIM1 - LIM - CIM2 from RFIN to the base network (MIN)
 
 ## Specification rows (all at 28 GHz)
 
@@ -51,29 +51,99 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 | pa_ab | pae | binding | Peak PAE | >= 25 % | post | typ | 33 % (worse of: step T/128 32.9, half step 32.8; RELTOL/10 and 2x periods 32.8; limit of a move 0.5; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 | pa_ab | psat | stretch | Psat | >= 15 dBm | post | typ | 14.8 dBm (worse of: step T/128 14.92, half step 14.84; RELTOL/10 and 2x periods 14.76; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 | pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | post | typ | 3.4 V (worse of: step T/128 3.35, half step 3.32; RELTOL/10 and 2x periods 3.27; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | typ | -21.12 dB | meets | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | k | binding | k | > 1 | pre | typ | K_min 1.359, delta_max 0.9306 | meets | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.3 dB (worse of: step T/128 10.26, half step 10.27; RELTOL/10 and 2x periods 10.26; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 11.0 dBm (worse of: step T/128 10.96, half step 10.96; RELTOL/10 and 2x periods 10.95; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | typ | 33 % (worse of: step T/128 32.6, half step 32.6; RELTOL/10 and 2x periods 32.6; limit of a move 0.5; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | typ | 13.6 dBm (worse of: step T/128 13.75, half step 13.63; RELTOL/10 and 2x periods 13.63; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.0 V (worse of: step T/128 2.97, half step 2.92; RELTOL/10 and 2x periods 2.92; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | slow | -10.97 dB | meets | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | k | binding | k | > 1 | pre | slow | K_min 1.181, delta_max 0.9288 | meets | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 8.3 dB (worse of: step T/128 8.34, half step 8.35; RELTOL/10 and 2x periods 8.34; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 9.7 dBm (worse of: step T/128 9.74, half step 9.72; RELTOL/10 and 2x periods 9.72; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | slow | 28 % (worse of: step T/128 27.9, half step 27.6; RELTOL/10 and 2x periods 27.9; limit of a move 0.5; converged) | meets | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | slow | 12.0 dBm (worse of: step T/128 12.08, half step 11.96; RELTOL/10 and 2x periods 11.96; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.4 V (worse of: step T/128 2.38, half step 2.36; RELTOL/10 and 2x periods 2.36; limit of a move 0.05; converged) | meets | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | fast | -13.38 dB | meets | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | k | binding | k | > 1 | pre | fast | K_min 1.735, delta_max 0.9321 | meets | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 11.5 dB (worse of: step T/128 11.50, half step 11.50; RELTOL/10 and 2x periods 11.50; limit of a move 0.05; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 11.7 dBm (worse of: step T/128 11.74, half step 11.72; RELTOL/10 and 2x periods 11.76; limit of a move 0.05; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | fast | 31 % (worse of: step T/128 30.7, half step 31.0; RELTOL/10 and 2x periods 31.2; limit of a move 0.5; NOT CONVERGED) | NOT CONVERGED (never met) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | fast | 15.1 dBm (worse of: step T/128 15.24, half step 15.11; RELTOL/10 and 2x periods 15.20; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 3.9 V (worse of: step T/128 3.85, half step 3.81; RELTOL/10 and 2x periods 3.83; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+
+## The stages side by side
+
+Each cell: the figure and its verdict; '-' where the stage has no figure in that view and corner (the view is not built for it: unmet list).
+
+| row | view | corner | pa_ab | pa_f1 |
+|---|---|---|---|---|
+| gain_ss | pre | typ | 10.9 dB | 10.3 dB |
+| gain_ss | pre | slow | 9.0 dB MISSES | 8.3 dB MISSES |
+| gain_ss | pre | fast | 12.4 dB | 11.5 dB |
+| gain_ss | post | typ | 9.3 dB | - |
+| s11 | pre | typ | -19.22 dB | -21.12 dB |
+| s11 | pre | slow | -14.43 dB | -10.97 dB |
+| s11 | pre | fast | -10.52 dB | -13.38 dB |
+| s11 | post | typ | -10.45 dB | - |
+| k | pre | typ | K_min 1.466, delta_max 0.9425 | K_min 1.359, delta_max 0.9306 |
+| k | pre | slow | K_min 1.227, delta_max 0.941 | K_min 1.181, delta_max 0.9288 |
+| k | pre | fast | K_min 1.591, delta_max 0.9476 | K_min 1.735, delta_max 0.9321 |
+| k | post | typ | K_min 1.964, delta_max 0.9083 | - |
+| op1db | pre | typ | 12.2 dBm NOT CONVERGED | 11.0 dBm |
+| op1db | pre | slow | 9.6 dBm NOT CONVERGED | 9.7 dBm MISSES |
+| op1db | pre | fast | 14.2 dBm NOT CONVERGED | 11.7 dBm |
+| op1db | post | typ | 12.4 dBm | - |
+| pae | pre | typ | 33 % | 33 % |
+| pae | pre | slow | 27 % | 28 % |
+| pae | pre | fast | 36 % | 31 % NOT CONVERGED |
+| pae | post | typ | 33 % | - |
+| psat | pre | typ | 16.0 dBm NOT CONVERGED | 13.6 dBm NOT CONVERGED |
+| psat | pre | slow | 13.9 dBm NOT CONVERGED | 12.0 dBm NOT CONVERGED |
+| psat | pre | fast | 17.8 dBm NOT CONVERGED | 15.1 dBm NOT CONVERGED |
+| psat | post | typ | 14.8 dBm NOT CONVERGED | - |
+| vce_peak | pre | typ | 3.2 V NOT CONVERGED | 3.0 V NOT CONVERGED |
+| vce_peak | pre | slow | 2.7 V | 2.4 V |
+| vce_peak | pre | fast | 4.0 V NOT CONVERGED | 3.9 V MISSES |
+| vce_peak | post | typ | 3.4 V NOT CONVERGED | - |
 
 ## Row verdicts over corners
 
 - MISSED: [binding] gain_ss (pa_ab, pre): Small-signal gain >= 9 dB: MISSED; value: worst 9.0 at slow, best 12.4 at fast; fails at slow
+- MISSED: [binding] gain_ss (pa_f1, pre): Small-signal gain >= 9 dB: MISSED; value: worst 8.3 at slow, best 11.5 at fast; fails at slow
 - met: [binding] s11 (pa_ab, pre): S11 <= -10 dB: MET; value: worst -10.52 at fast, best -19.22 at typ
+- met: [binding] s11 (pa_f1, pre): S11 <= -10 dB: MET; value: worst -10.97 at slow, best -21.12 at typ
 - met: [binding] k (pa_ab, pre): k > 1: MET; K_min: worst 1.227 at slow, best 1.591 at fast; delta_max: worst 0.9476 at fast, best 0.941 at slow
+- met: [binding] k (pa_f1, pre): k > 1: MET; K_min: worst 1.181 at slow, best 1.735 at fast; delta_max: worst 0.9321 at fast, best 0.9288 at slow
 - MISSED: [binding] op1db (pa_ab, pre): OP1dB >= 10 dBm: MISSED; value: worst 9.6 at slow, best 14.2 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
+- MISSED: [binding] op1db (pa_f1, pre): OP1dB >= 10 dBm: MISSED; value: worst 9.7 at slow, best 11.7 at fast; fails at slow
 - met: [binding] pae (pa_ab, pre): Peak PAE >= 25 %: MET; value: worst 27 at slow, best 36 at fast
+- MISSED: [binding] pae (pa_f1, pre): Peak PAE >= 25 %: MISSED; value: worst 28 at slow, best 33 at typ; fails at fast (not converged)
 - NOT BUILT: [binding] enable (pre): Enable to within 0.5 dB of settled gain <= 100 ns: NOT BUILT (no block is held against it yet; bench enable)
 - MISSED: [stretch] psat (pa_ab, pre): Psat >= 15 dBm: MISSED; value: worst 13.9 at slow, best 17.8 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
+- MISSED: [stretch] psat (pa_f1, pre): Psat >= 15 dBm: MISSED; value: worst 12.0 at slow, best 15.1 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
 - NOT BUILT: [stretch] evm16qam (pre): 16QAM EVM < 5.5 %: NOT BUILT (no block is held against it yet; bench evm)
 - NOT BUILT: [stretch] vga_step (pre): VGA step error <= 0.5 dB: NOT BUILT (no block is held against it yet; bench vga)
 - MISSED: [stretch] vce_peak (pa_ab, pre): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 4.0 at fast, best 2.7 at slow; fails at typ (not converged), fast (not converged)
+- MISSED: [stretch] vce_peak (pa_f1, pre): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 3.9 at fast, best 2.4 at slow; fails at typ (not converged), fast
 - met: [binding] gain_ss (pa_ab, post, typ only): Small-signal gain >= 9 dB: MET; value: worst 9.3 at typ, best 9.3 at typ
+- NOT BUILT: [binding] gain_ss (pa_f1, post, typ only): Small-signal gain >= 9 dB: NOT BUILT (the post view of pa_f1 is not built yet)
 - met: [binding] s11 (pa_ab, post, typ only): S11 <= -10 dB: MET; value: worst -10.45 at typ, best -10.45 at typ
+- NOT BUILT: [binding] s11 (pa_f1, post, typ only): S11 <= -10 dB: NOT BUILT (the post view of pa_f1 is not built yet)
 - met: [binding] k (pa_ab, post, typ only): k > 1: MET; K_min: worst 1.964 at typ, best 1.964 at typ; delta_max: worst 0.9083 at typ, best 0.9083 at typ
+- NOT BUILT: [binding] k (pa_f1, post, typ only): k > 1: NOT BUILT (the post view of pa_f1 is not built yet)
 - met: [binding] op1db (pa_ab, post, typ only): OP1dB >= 10 dBm: MET; value: worst 12.4 at typ, best 12.4 at typ
+- NOT BUILT: [binding] op1db (pa_f1, post, typ only): OP1dB >= 10 dBm: NOT BUILT (the post view of pa_f1 is not built yet)
 - met: [binding] pae (pa_ab, post, typ only): Peak PAE >= 25 %: MET; value: worst 33 at typ, best 33 at typ
+- NOT BUILT: [binding] pae (pa_f1, post, typ only): Peak PAE >= 25 %: NOT BUILT (the post view of pa_f1 is not built yet)
 - NOT BUILT: [binding] enable (post): Enable to within 0.5 dB of settled gain <= 100 ns: NOT BUILT (no block is held against it yet; bench enable)
 - MISSED: [stretch] psat (pa_ab, post, typ only): Psat >= 15 dBm: MISSED; value: worst 14.8 at typ, best 14.8 at typ; fails at typ (not converged)
+- NOT BUILT: [stretch] psat (pa_f1, post, typ only): Psat >= 15 dBm: NOT BUILT (the post view of pa_f1 is not built yet)
 - NOT BUILT: [stretch] evm16qam (post): 16QAM EVM < 5.5 %: NOT BUILT (no block is held against it yet; bench evm)
 - NOT BUILT: [stretch] vga_step (post): VGA step error <= 0.5 dB: NOT BUILT (no block is held against it yet; bench vga)
 - MISSED: [stretch] vce_peak (pa_ab, post, typ only): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 3.4 at typ, best 3.4 at typ; fails at typ (not converged)
+- NOT BUILT: [stretch] vce_peak (pa_f1, post, typ only): Peak collector swing < 3.8 V (the kit's stated breakdown): NOT BUILT (the post view of pa_f1 is not built yet)
 
 ## Other figures (no limit)
 
@@ -105,26 +175,104 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 | pa_ab | S22 at 28 GHz | pre | typ | -14.89 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.039 | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | P3dB (output 3 dB into compression) | pre | typ | 14.6 dBm (worse of: step T/128 14.60, half step 14.59; RELTOL/10 and 2x periods 14.55; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | typ | 59.65 mA | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | IP1dB | pre | typ | 2.281 dBm | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | PDC at the lowest Pin (all supplies) | pre | typ | 35.94 mW | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | S21 at 28 GHz | pre | slow | 8.996 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | S22 at 28 GHz | pre | slow | -18.3 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.039 | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | P3dB (output 3 dB into compression) | pre | slow | 13.0 dBm (worse of: step T/128 13.03, half step 12.96; RELTOL/10 and 2x periods 12.97; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | slow | 40.7 mA | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | IP1dB | pre | slow | 1.571 dBm | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | PDC at the lowest Pin (all supplies) | pre | slow | 27.74 mW | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | S21 at 28 GHz | pre | fast | 12.36 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | S22 at 28 GHz | pre | fast | -12.51 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.039 | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | P3dB (output 3 dB into compression) | pre | fast | 15.8 dBm (worse of: step T/128 15.85, half step 15.87; RELTOL/10 and 2x periods 15.82; limit of a move 0.05; converged) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
+| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | fast | 92.32 mA | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | IP1dB | pre | fast | 2.86 dBm | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | PDC at the lowest Pin (all supplies) | pre | fast | 46.19 mW | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45) |
 | pa_ab | S21 at 28 GHz | post | typ | 9.28 dB | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 | pa_ab | S22 at 28 GHz | post | typ | -12.16 dB | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 | pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | post | typ | 1.079 | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 | pa_ab | P3dB (output 3 dB into compression) | post | typ | 13.9 dBm (worse of: step T/128 13.95, half step 13.87; RELTOL/10 and 2x periods 13.82; limit of a move 0.05; NOT CONVERGED) | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | post | typ | 41.28 mA | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 | pa_ab | IP1dB | post | typ | 4.185 dBm | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
 | pa_ab | PDC at the lowest Pin (all supplies) | post | typ | 34.68 mW | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45) |
+| pa_f1 | Knee voltage Vk | analysis | typ | 0.2316 V | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Supply VCC (chosen from the breakdown row) | analysis | typ | 1.2 V | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Ropt = (VCC - Vk)^2 / Psat target (inverse class-F) | analysis | typ | 29.66 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Peak collector current at the OP1dB target + 2 dB (inverse class-F waveform) | analysis | typ | 66.45 mA | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Quiescent collector current target | analysis | typ | 33.23 mA | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | IBIAS for the target Icq | analysis | typ | 1.269 mA | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | NPN13G2_ICMAX scaled to the emitter length | analysis | typ | 105 mA | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Zin at the match output, real part | analysis | typ | 4.72 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Zin at the match output, imaginary part | analysis | typ | -23.64 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Load network loss at f0 | analysis | typ | 0.9252 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_core | Device output capacitance CP = Im(Y22)/omega | analysis | typ | 94.38 fF | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Class-F-1 efficiency limit 0.816 (1 - Vk/VCC), thesis eq. 2.44 (compare only) | analysis | typ | 65.85 % | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: core MSG (MAG if unconditionally stable, else MSG) | analysis | typ | 17.11 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: core U (unilateral gain) | analysis | typ | 23.6 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the stabiliser RB || CB (drop of U) | analysis | typ | 5.737 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the load network (drop of U) | analysis | typ | 1.464 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the input match pa_in (drop of U) | analysis | typ | 5.369 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: left by mismatch and feedback (stage U - S21) | analysis | typ | 0.7584 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: stage S21 | analysis | typ | 10.27 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 1f0 | analysis | typ | 289.7 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 2f0 | analysis | typ | 84.92 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 3f0 | analysis | typ | 16.23 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the whole load at the intrinsic collector at 2f0 | analysis | typ | 68.51 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the whole load at the intrinsic collector at 3f0 | analysis | typ | 13.52 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_core | Device output capacitance CP = Im(Y22)/omega | analysis | slow | 106.5 fF | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Class-F-1 efficiency limit 0.816 (1 - Vk/VCC), thesis eq. 2.44 (compare only) | analysis | slow | 65.02 % | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: core MSG (MAG if unconditionally stable, else MSG) | analysis | slow | 15.47 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: core U (unilateral gain) | analysis | slow | 20.47 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the stabiliser RB || CB (drop of U) | analysis | slow | 4.246 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the load network (drop of U) | analysis | slow | 1.401 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the input match pa_in (drop of U) | analysis | slow | 5.634 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: left by mismatch and feedback (stage U - S21) | analysis | slow | 0.8302 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: stage S21 | analysis | slow | 8.356 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 1f0 | analysis | slow | 255 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 2f0 | analysis | slow | 58.09 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 3f0 | analysis | slow | 13.34 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the whole load at the intrinsic collector at 2f0 | analysis | slow | 45.16 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the whole load at the intrinsic collector at 3f0 | analysis | slow | 11.52 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_core | Device output capacitance CP = Im(Y22)/omega | analysis | fast | 83.31 fF | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Class-F-1 efficiency limit 0.816 (1 - Vk/VCC), thesis eq. 2.44 (compare only) | analysis | fast | 66.6 % | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: core MSG (MAG if unconditionally stable, else MSG) | analysis | fast | 18.92 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: core U (unilateral gain) | analysis | fast | 27.18 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the stabiliser RB || CB (drop of U) | analysis | fast | 7.679 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the load network (drop of U) | analysis | fast | 1.675 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: loss of the input match pa_in (drop of U) | analysis | fast | 4.934 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: left by mismatch and feedback (stage U - S21) | analysis | fast | 1.386 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Gain budget: stage S21 | analysis | fast | 11.51 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 1f0 | analysis | fast | 162.7 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 2f0 | analysis | fast | 59.57 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the parallel network with CP at 3f0 | analysis | fast | 20 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the whole load at the intrinsic collector at 2f0 | analysis | fast | 45.83 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | |Z| of the whole load at the intrinsic collector at 3f0 | analysis | fast | 15.96 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | Layout's gain cost measured on pa_ab at typ (post - pre) | analysis | typ | -1.681 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
+| pa_f1 | S21 at 28 GHz | pre | typ | 10.27 dB | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | S22 at 28 GHz | pre | typ | -7.813 dB | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.051 | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | P3dB (output 3 dB into compression) | pre | typ | 12.3 dBm (worse of: step T/128 12.41, half step 12.28; RELTOL/10 and 2x periods 12.34; limit of a move 0.05; NOT CONVERGED) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | typ | 38.34 mA | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | IP1dB | pre | typ | 1.696 dBm | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | PDC at the lowest Pin (all supplies) | pre | typ | 40.99 mW | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | S21 at 28 GHz | pre | slow | 8.356 dB | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | S22 at 28 GHz | pre | slow | -8.65 dB | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.051 | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | P3dB (output 3 dB into compression) | pre | slow | 10.9 dBm (worse of: step T/128 11.16, half step 10.93; RELTOL/10 and 2x periods 11.07; limit of a move 0.05; NOT CONVERGED) | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | slow | 29.04 mA | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | IP1dB | pre | slow | 2.395 dBm | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | PDC at the lowest Pin (all supplies) | pre | slow | 31.59 mW | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | S21 at 28 GHz | pre | fast | 11.51 dB | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | S22 at 28 GHz | pre | fast | -6.789 dB | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.051 | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | P3dB (output 3 dB into compression) | pre | fast | 13.2 dBm (worse of: step T/128 13.16, half step 13.16; RELTOL/10 and 2x periods 13.17; limit of a move 0.05; converged) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | fast | 58.38 mA | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | IP1dB | pre | fast | 1.242 dBm | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
+| pa_f1 | PDC at the lowest Pin (all supplies) | pre | fast | 51.87 mW | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45) |
 
 ## Breakdown reading
 
@@ -136,26 +284,47 @@ Against BVCEO min 1.4 V (information only; it gates nothing):
 - pa_ab, pre, slow: peak 2.73 V is above BVCEO min 1.4 V
 - pa_ab, pre, fast: peak 4.04 V is above BVCEO min 1.4 V
 - pa_ab, post, typ: peak 3.35 V is above BVCEO min 1.4 V
+- pa_f1, pre, typ: peak 2.97 V is above BVCEO min 1.4 V
+- pa_f1, pre, slow: peak 2.38 V is above BVCEO min 1.4 V
+- pa_f1, pre, fast: peak 3.85 V is above BVCEO min 1.4 V
 
 ## Not built or not met
 
 The unmet list that CI prints (python -m agrelle.check) holds every row above not met at every checked corner and every item of the brief not built yet:
 
 - [binding] gain_ss (pa_ab, pre): Small-signal gain >= 9 dB: MISSED; value: worst 9.0 at slow, best 12.4 at fast; fails at slow
+- [binding] gain_ss (pa_f1, pre): Small-signal gain >= 9 dB: MISSED; value: worst 8.3 at slow, best 11.5 at fast; fails at slow
 - [binding] op1db (pa_ab, pre): OP1dB >= 10 dBm: MISSED; value: worst 9.6 at slow, best 14.2 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
+- [binding] op1db (pa_f1, pre): OP1dB >= 10 dBm: MISSED; value: worst 9.7 at slow, best 11.7 at fast; fails at slow
+- [binding] pae (pa_f1, pre): Peak PAE >= 25 %: MISSED; value: worst 28 at slow, best 33 at typ; fails at fast (not converged)
 - [binding] enable (pre): Enable to within 0.5 dB of settled gain <= 100 ns: NOT BUILT (no block is held against it yet; bench enable)
 - [stretch] psat (pa_ab, pre): Psat >= 15 dBm: MISSED; value: worst 13.9 at slow, best 17.8 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
+- [stretch] psat (pa_f1, pre): Psat >= 15 dBm: MISSED; value: worst 12.0 at slow, best 15.1 at fast; fails at typ (not converged), slow (not converged), fast (not converged)
 - [stretch] evm16qam (pre): 16QAM EVM < 5.5 %: NOT BUILT (no block is held against it yet; bench evm)
 - [stretch] vga_step (pre): VGA step error <= 0.5 dB: NOT BUILT (no block is held against it yet; bench vga)
 - [stretch] vce_peak (pa_ab, pre): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 4.0 at fast, best 2.7 at slow; fails at typ (not converged), fast (not converged)
+- [stretch] vce_peak (pa_f1, pre): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 3.9 at fast, best 2.4 at slow; fails at typ (not converged), fast
+- [binding] gain_ss (pa_f1, post, typ only): Small-signal gain >= 9 dB: NOT BUILT (the post view of pa_f1 is not built yet)
+- [binding] s11 (pa_f1, post, typ only): S11 <= -10 dB: NOT BUILT (the post view of pa_f1 is not built yet)
+- [binding] k (pa_f1, post, typ only): k > 1: NOT BUILT (the post view of pa_f1 is not built yet)
+- [binding] op1db (pa_f1, post, typ only): OP1dB >= 10 dBm: NOT BUILT (the post view of pa_f1 is not built yet)
+- [binding] pae (pa_f1, post, typ only): Peak PAE >= 25 %: NOT BUILT (the post view of pa_f1 is not built yet)
 - [binding] enable (post): Enable to within 0.5 dB of settled gain <= 100 ns: NOT BUILT (no block is held against it yet; bench enable)
 - [stretch] psat (pa_ab, post, typ only): Psat >= 15 dBm: MISSED; value: worst 14.8 at typ, best 14.8 at typ; fails at typ (not converged)
+- [stretch] psat (pa_f1, post, typ only): Psat >= 15 dBm: NOT BUILT (the post view of pa_f1 is not built yet)
 - [stretch] evm16qam (post): 16QAM EVM < 5.5 %: NOT BUILT (no block is held against it yet; bench evm)
 - [stretch] vga_step (post): VGA step error <= 0.5 dB: NOT BUILT (no block is held against it yet; bench vga)
 - [stretch] vce_peak (pa_ab, post, typ only): Peak collector swing < 3.8 V (the kit's stated breakdown): MISSED; value: worst 3.4 at typ, best 3.4 at typ; fails at typ (not converged)
-- [not built] req1.f1_load: Inverse class-F load network (hand analysis, schematic, layout) -- issue 2 builds the class-AB load only; the F-1 load comes in a later issue
-- [not built] req1.f1_topology: F-1 load: parallel network (two LC tanks + inductor) and series network (2f0 tank + capacitor) -- later issue (inverse class-F load)
-- [not built] req1.cout_f1: Inverse class-F load solved for the simulated npn13G2 output capacitance -- waits for the F-1 load (later issue)
+- [stretch] vce_peak (pa_f1, post, typ only): Peak collector swing < 3.8 V (the kit's stated breakdown): NOT BUILT (the post view of pa_f1 is not built yet)
+- [target] pa_f1 (analysis, typ): |Z| of the parallel network with CP at 1f0 > 500 ohm (Class-AB, F and F-1 PAs at 28 GHz thesis, section 3.6.5.1): 289.7 ohm: MISSED
+- [target] pa_f1 (analysis, typ): |Z| of the parallel network with CP at 2f0 > 150 ohm (Class-AB, F and F-1 PAs at 28 GHz thesis, section 3.6.5.1): 84.92 ohm: MISSED
+- [target] pa_f1 (analysis, typ): |Z| of the parallel network with CP at 3f0 < 10 ohm (Class-AB, F and F-1 PAs at 28 GHz thesis, section 3.6.5.1): 16.23 ohm: MISSED
+- [target] pa_f1 (analysis, typ): |Z| of the whole load at the intrinsic collector at 2f0 >= 150 ohm (Class-AB, F and F-1 PAs at 28 GHz thesis, section 3.6.5.1): 68.51 ohm: MISSED
+- [target] pa_f1 (analysis, typ): |Z| of the whole load at the intrinsic collector at 3f0 <= 10 ohm (Class-AB, F and F-1 PAs at 28 GHz thesis, section 3.6.5.1): 13.52 ohm: MISSED
+- [not built] fault lvs_open (pa_in) on pa_f1: its lvs check needs a layout of pa_f1, which is not drawn yet
+- [not built] fault ring_deleted (pa_core) on pa_f1: its ring check needs a layout of pa_f1, which is not drawn yet
+- [not built] fault lvs_short (pa_core) on pa_f1: its lvs check needs a layout of pa_f1, which is not drawn yet
+- [not built] fault drc_spacing (pa_core) on pa_f1: its drc check needs a layout of pa_f1, which is not drawn yet
 - [not built] req3.waveforms: Waveform bench (collector voltage and current) -- not in issue 2; later issue
 - [not built] req3.two_tone: Two-tone IM3 bench -- not in issue 2; later issue
 - [not built] req3.enable: Enable-to-settled-gain transient bench (feeds the binding enable row) -- not in issue 2; needs the bias sequencer
@@ -166,15 +335,18 @@ The unmet list that CI prints (python -m agrelle.check) holds every row above no
 - [not built] req5.sequencer: Verilog bias sequencer -- later issue
 - [not built] req5.cosim: d_cosim co-simulation of sequencer, driver and PA -- later issue
 - [not built] req6.driver_layout: Driver (VGA) layout -- the driver is not designed yet
+- [not built] req6.f1_layout: pa_f1 (the product's inverse class-F stage) laid out whole, DRC and LVS clean, with its sign-off faults -- a later issue (pa_f1 laid out whole and signed off); until then pa_f1's lvs, drc and ring faults are listed as not run
+- [not built] req6.f1_pex: pa_f1 extracted and re-simulated (post-layout view) -- needs pa_f1's layout (req6.f1_layout)
+- [not built] f1.plots_mc: pa_f1 beside pa_ab: collector waveforms, fixed-seed Monte Carlo and datasheet plots -- the issue 'Collector waveforms, fixed-seed Monte Carlo and datasheet plots' comes after pa_f1
 - [not built] req7.evm_acpr: EVM and ACPR for QPSK and 16QAM (feeds the 16QAM EVM stretch row) -- later issue
-- [not built] acc.2f0_cap: Acceptance fault: 2f0 tank capacitor doubled, PAE check fails -- needs the inverse class-F load (later issue)
 - [not built] acc.dac_zero: Acceptance fault: sequencer holds bias DAC at zero 256 extra cycles, start-up check fails -- needs the sequencer and enable bench (later issue)
 - [not built] acc.gain_bits: Acceptance fault: gain-code bits swapped, monotonic gain-step test fails -- needs the VGA (later issue)
 - [not built] post.slow_fast: post-extraction benches at the slow and fast corners -- the post view is run at typ only (spec/table.json views.post); the post rows say 'typ only'; slow and fast after extraction are not run yet
-- [not built] phase2.variants: Phase 2: class-AB and class-F variants, side-by-side study -- phase 2 (class-AB form exists as the spine; class-F variant and study not built)
+- [not built] phase2.variants: Phase 2: class-AB and class-F variants on the same input network, side by side -- pa_f1 (inverse class-F) and pa_ab (class-AB) share pa_in, pa_bias and pa_core and are printed side by side in the datasheet before extraction; the study is not complete until pa_f1 is laid out and extracted (req6.f1_layout) and its waveforms exist (req3.waveforms)
 - [not built] phase2.chain: Phase 2: driver and PA as one chain -- phase 2
 - [not built] ci.monte_carlo: Short fixed-seed Monte Carlo (mismatch of the bias mirror and the parallel output devices) -- not in issue 2
 - [not built] ci.sdc: Test comparing SDC, derates and corner-RC pairs of synthesised logic with the specification -- no logic is synthesised yet (sequencer comes later); the limits and corners part is tests/test_spec_table.py
 - [not built] tile.pads: Pads, finished tile, density and fill -- no finished tile yet; density and fill are run only on a finished tile
 - [not built] find.cbar_via1: Layout find: the npn13G2 PCell's collector bar takes one row of 45 Via1 per device, 18 mA by the SG13G2 Process Specification section 2.15 figure (0.4 mA per cut), under the 23.5 mA peak collector current per device at the OP1dB target drive (pa_ab's design file: i_core_peak / 3); it meets the 9.6 mA DC (i_core_dc / 3) -- a wider collector pick-up on the device itself is not drawn yet; blocks/pa_ab/layout.md has the current table
 - [not built] find.power_convergence: large-signal figures that do not converge in the time step: the kit's npn13G2 (VBIC) in ngspice 45 moves OP1dB, P3dB, Psat and the collector peak by more than 0.05 dB (0.05 V) when the step cap is halved, once the base-collector junction is forward-biased -- a find in files this project cannot change (the kit's model and ngspice's VBIC code): the diagnosis (docs/datasheet.md, convergence note) points at the Qbcx charge's matrix stamp in ngspice's vbicload.c; those figures stand on the unmet list as not converged; the sign-off model stays the kit's as issued
+- [not built] find.f1_loadpull: pa_f1: the load-pull over R and X at each candidate device size and supply (the trade of device size, supply, bias and fundamental load for OP1dB at every corner and the collector peak) asked for by the issue 'Inverse class-F stage pa_f1' -- not run in the session that built pa_f1: the device size is the shared pa_core's (the analysis's own sizing agrees with it), VCC comes from the breakdown row and Icq from two trials (blocks/pa_f1/notes.md); pa_f1 misses the gain and OP1dB rows at slow before extraction

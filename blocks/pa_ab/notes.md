@@ -79,3 +79,12 @@ out of reach: the attempts recorded so far are the stabiliser search above and t
   9.01 dB; round 2 9.42 dB; round 3 (the design CI builds from the committed parasitics.json, which is the
   round-2 layout's) 9.27 dB, S11 -10.45 dB, K_min 1.96. The match moves by up to 18 % between rounds (CIM2
   242 / 198 / 212 fF): the loop has not settled; the S11 aim at the fast corner is the active constraint.
+
+## Issue 7: pa_f1 on the same input network (2026-12-17)
+
+pa_f1, the inverse class-F stage, takes pa_in, pa_bias and pa_core from this block's analysis (its
+description's `sized_by`); none of them was changed for pa_f1, so pa_ab's design and figures did not
+move. The helpers zin_at_min and mirror_icq now take the top block as a parameter (pa_f1 calls them)
+and scale VCC by the corner (pa_ab calls them at typ only, where the scale is 1). The power bench now
+also prints, for both stages, the greatest DC collector current of each sweep against NPN13G2_ICMAX
+scaled to the emitter length (105 mA for 27 um; SG13G2 Process Specification, section 3.1).
