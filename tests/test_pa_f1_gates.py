@@ -10,10 +10,11 @@ import copy
 import math
 import sys
 
+from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, "/work/main")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))   # the repository (blocks/ is imported as a package)
 
 from agrelle import blocks, check, flow, lumped, rf  # noqa: E402
 from agrelle.benches import Dut  # noqa: E402
