@@ -17,8 +17,9 @@ BARG    := $(if $(BLOCK),--block $(BLOCK),)
 help:            ## list the targets
 	@grep -E '^[a-z]+:.*##' Makefile | sed 's/:.*##/\t/'
 
-setup:           ## Python venv (.venv) and the klayout-pex venv (.venv-kpex), both from PyPI
+setup:           ## Python venv (.venv) and the klayout-pex venv (.venv-kpex), both from PyPI; the npn13G2 model copy (qco = 0)
 	bash scripts/setup.sh
+	$(PY) -m agrelle.models
 
 analysis:        ## hand analysis of each top block -> build/<block>/design.json for it and its children
 	$(PY) -m agrelle.flow analysis $(BARG)

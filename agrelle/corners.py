@@ -5,7 +5,9 @@ slow: hbt_wcs, res_wcs, cap_wcs, mos_ss,  85 C, VCC -5 %
 fast: hbt_bcs, res_bcs, cap_bcs, mos_ff, -40 C, VCC +5 %
 
 The .lib sections are those of the kit's cornerHBT.lib, cornerRES.lib, cornerCAP.lib
-and cornerMOSlv.lib (found through the .spiceinit sourcepath). The temperature is set
+and cornerMOSlv.lib (found through the .spiceinit sourcepath), except that the HBT sections are
+read from the model copy with qco = 0 (agrelle.models: why, and what else is unchanged) unless a
+caller asks for the kit's model as issued (hbt="kit": the tests that document the ngspice bug). The temperature is set
 with `.temp`; the benches read "Doing analysis at TEMP = ..." back from the ngspice log
 and fail if it is not the corner's (see check_temp_in_log).
 """
@@ -46,10 +48,22 @@ def get(name: str) -> Corner:
         raise KeyError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
 
 
-def deck_lines(corner: Corner | str) -> str:
-    """The .lib lines and the .temp line for a deck, one per line, ending in a newline."""
+HBT_MODELS = ("copy", "kit")
+
+
+def deck_lines(corner: Corner | str, hbt: str = "copy") -> str:
+    """The .lib lines and the .temp line for a deck, one per line, ending in a newline. hbt="copy"
+    (every bench) reads cornerHBT.lib from the qco = 0 copy by its absolute path; hbt="kit" the kit's
+    file as issued."""
     c = get(corner) if isinstance(corner, str) else corner
-    lines = [f".lib {f} {s}" for f, s in c.libs]
+    if hbt not in HBT_MODELS:
+        raise ValueError(f"hbt model {hbt!r}: one of {HBT_MODELS}")
+    from . import models
+    lines = []
+    for f, s in c.libs:
+        if f == models.CORNER_FILE and hbt == "copy":
+            f = str(models.hbt_corner_lib())
+        lines.append(f".lib {f} {s}")
     lines.append(f".temp {c.temp:g}")
     return "\n".join(lines) + "\n"
 

@@ -21,25 +21,43 @@ ABS_TOL = 1e-9
 # is printed against it for information (the row is held against BVCBO; see the table's limit_why).
 BVCEO_MIN = 1.4
 
-CONVERGENCE_TEXT = (
-    "Large-signal figures (power bench, transient at 28 GHz): each point runs with RELTOL 1e-4 and a time-step "
-    "cap of T/128 and is settled by a stop rule (two successive 5-period windows agree within 0.02 dB in Pout "
-    "and 0.5 % in PDC; runs of 40 periods, doubled up to a cap of 160; past the cap the point fails). The points "
-    "each figure is read from are run again with RELTOL ten times tighter and twice the periods, and with half "
-    "the time-step cap; a figure that either re-run moves by more than 0.05 dB (0.5 PAE points, 0.05 V) is NOT "
-    "CONVERGED and never meets its row, and every row is judged on the worse of the figure at the step and at "
-    "half of it. Figures are printed to a precision coarser than that limit; rows are judged on the unrounded "
-    "value, so a figure printed at its limit (9.0 dB against 9 dB) may miss it. Why the step moves them: "
-    "the kit's npn13G2 (VBIC, ngspice 45) gives results that move further the smaller the time step once the "
-    "base-collector junction is forward-biased (saturation). Run here on one npn13G2 (Nx=8, 28 GHz, driven into "
-    "saturation), a step cap of T/200, T/800, T/3200, T/12800 gave 12.03, 12.01, 11.96, 11.87 dBm; with a copy of "
-    "the model in which the epi-charge factor qco (1e-18 in the kit) is 0 the same runs gave 12.04, 12.02, 12.00, "
-    "12.00 dBm, and self-heating off did not remove it; scaling qco by 4 at a fixed step moved the result as "
-    "much as dividing the step by 4 did. Read in the public ngspice source (vbicload.c, the Qbcx charge's matrix "
-    "stamp): the right-hand side gets the integrated current but not the -gbcx Vbcx term that the neighbouring "
-    "stamps carry, which leaves a spurious base-collector conductance of about 2 C_bcx/h (trapezoidal rule) that "
-    "grows as the step h shrinks. This reading is not confirmed by a rebuilt ngspice. The qco = 0 copy served the "
-    "diagnosis only; every figure here is from the kit's model as issued.")
+def convergence_text() -> str:
+    """The numerics paragraph, from the power bench's own defaults and limits (no second copy of them)."""
+    from .benches import power
+    n = power.Numerics()
+    lim = power.CONVERGENCE_LIMITS
+    return (
+        "Large-signal figures (power bench, transient at 28 GHz): each point runs with " + n.text() + "; past the "
+        "cap the point fails. The points each figure is read from are run again with RELTOL ten times tighter and "
+        "twice the periods, and with half the time-step cap; each re-run is widened until every figure of it is "
+        "read from, and bracketed by, points all run with that re-run's numerics (the greatest Pout, PAE and "
+        "collector peak with both grid neighbours re-run, each compression point between two re-run grid "
+        "neighbours): a figure is never read from a table that mixes steps. A figure that either re-run moves by "
+        f"more than {lim['psat_dbm']:g} dB ({lim['pae_peak_pct']:g} PAE points, {lim['vce_peak_v']:g} V) is NOT "
+        "CONVERGED and never meets its row, and every row is judged on the worse of the figure at the step and at "
+        "half of it. Figures are printed to a precision coarser than that limit; rows are judged on the unrounded "
+        "value, so a figure printed at its limit (9.0 dB against 9 dB) may miss it. Psat is a figure only when the "
+        "sweep reached the output's stop below its Pin cap.")
+
+
+MODEL_TEXT = (
+    "Model: every bench simulates npn13G2 with a copy of the kit's HBT model files in which qco (the VBIC epi "
+    "charge factor, 1e-18 C in the kit) is 0; nothing else differs (agrelle/models.py derives the copy by command "
+    "at setup from the kit's sg13g2_hbt_mod.lib, sg13g2_hbt_mod_mismatch.lib and cornerHBT.lib, and records each "
+    "kit file's path and sha256; each run id names the copy's digest). Why: ngspice 45's VBIC code "
+    "(src/spicelib/devices/vbic/vbicload.c, the stamp of the epi charge Qbcx = QCO*Kbcx) puts the charge's "
+    "conductance gbcx into the matrix but only the integrated current cbcx into the right-hand side, without the "
+    "-gbcx*Vbcx term that the model's other charges carry; that leaves a spurious base-collector conductance of "
+    "about 2*Cbcx/h that grows as the time step h shrinks, so every figure in saturation drifted with the step. "
+    "tests/test_vbic_qco.py runs one npn13G2 (Nx=10, 28 GHz, driven into saturation, RELTOL 1e-6): with the kit's "
+    "model as issued Pout moves by more than 0.1 dB between step caps T/200 and T/6400 (0.21 dB when it was "
+    "written), with the copy by less than 0.05 dB (0.006 dB); out of saturation the two agree within 0.01 dB at "
+    "T/128. From the VBIC equations and the kit's parameters, the capacitance of the two terms the copy removes "
+    "(QCO*Kbcx and QCO*Kbci) stays under 1e-3 of the device's other base-collector capacitance (depletion, overlap "
+    "and the TR*Iri diffusion charge) at every corner over the base-collector voltages the sweeps reach (6e-4 at "
+    "worst when written); against depletion and overlap alone it reaches about 0.1 at 1.0 V, where the diffusion "
+    "capacitance is some 1e5 times larger. That test fails once an ngspice without the bug is installed, so that "
+    "the copy can go.")
 
 VIEW_TEXT = {
     "analysis": "hand analysis (simulated device facts, before any schematic)",
@@ -147,7 +165,7 @@ def render(figs: list[dict]) -> str:
                                                                " only (the other corners are not run: on the "
                                                                "unmet list as not built)")
              for k, v in spec.load_table()["views"].items()) + "; **analysis**: typ only (hand analysis).", "",
-         CONVERGENCE_TEXT, "",
+         convergence_text(), "", MODEL_TEXT, "",
          "Power sweeps (Pout, gain and PAE against Pin, every corner and view run): "
          + ", ".join(f"![{b} power sweeps]({b}_power.png)" for b in blocks.names()
                      if "power" in (blocks.desc(b).get("benches") or {})) + " (drawn by `make publish`).", "",

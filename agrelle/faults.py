@@ -112,8 +112,9 @@ def verdict(check: str, top: str, rc: int, stdout: str, says: str = "") -> int:
 
 def run_check(copy: Path, check: str, log, says: str = "", top: str = "") -> int:
     """0 pass, 1 fail, 2 could not run (a step before the check failed or crashed, a time-out, or the
-    check did not print its own verdict: see verdict()). Each copy has its own HOME (copy/home): no
-    tool settings folder is shared between the parallel copies."""
+    check did not print its own verdict: see verdict()). Each copy has its own HOME (copy/home) and
+    temp folder (copy/tmp: TMPDIR, TMP, TEMP; see paths.private_home): no tool settings folder and no
+    temp folder is shared between the parallel copies."""
     from .paths import private_home
     env = dict(private_home(copy), AGRELLE_BUILD=str(copy / "build"))
     steps = _cmd(check, top)

@@ -79,7 +79,8 @@ def _run_id(block: str, bench: str, corner: str, view: str, dut: Path) -> str:
     # comment lines are left out: xschem writes the schematic's absolute path into them
     body = "\n".join(l for l in dut.read_text().splitlines() if not l.lstrip().startswith("*"))
     h = hashlib.sha256(body.encode()).hexdigest()[:10]
-    return f"{block}: {bench}/{view}/{corner} on DUT netlist sha256:{h} (ngspice-45)"
+    from . import models
+    return f"{block}: {bench}/{view}/{corner} on DUT netlist sha256:{h} (ngspice-45, {models.model_tag()})"
 
 
 def _band_text(sp: dict) -> str:
@@ -147,6 +148,8 @@ def _power_figs(pw: dict) -> list[tuple]:
         }
         if key in _AT:
             extra["at"] = {"Pin_dBm": _r(pw[_AT[key]])}
+            extra["at_half_step_Pin_dBm"] = _r(conv["half_step"]["at"][key])
+        extra["points_rerun"] = {n: len(conv[n]["points"]) for n in ("tight", "half_step")}
         out.append((row, worse(base, half, sense), unit, quantity, extra))
     icmax = pw.get("icmax_a")
     if icmax is None:
@@ -159,6 +162,9 @@ def _power_figs(pw: dict) -> list[tuple]:
                                            "(SG13G2 Process Specification, section 3.1)"},
                       "margin_mA": _r((icmax - pw["icc_dc_max_a"]) * 1e3)}),
         (None, pw["ip1db_dbm"], "dBm", "IP1dB", {}),
+        (None, pw["vbc_peak_v"], "V", "Greatest base-collector voltage v(base) - v(collector) at the output "
+         "devices' terminals over the sweep (the range over which the epi charge is judged, "
+         "tests/test_vbic_qco.py)", {"at": {"Pin_dBm": _r(pw["vbc_peak_pin_dbm"])}}),
         (None, pw["table"][0]["pdc_w"] * 1e3, "mW", "PDC at the lowest Pin (all supplies)", {}),
     ]
     return out
@@ -181,8 +187,8 @@ def _run_sparam(dut: Dut, corner: str, sup: dict, probes: dict, tag: str) -> dic
                              f_start=lo, f_stop=hi)
 
 
-def vce_pairs(dut: Dut, probes: dict) -> list[tuple[str, str]]:
-    """(collector, emitter) nodes of the output devices the description's power-bench probe
+def vce_pairs(dut: Dut, probes: dict) -> list[tuple[str, str, str]]:
+    """(collector, emitter, base) nodes of the output devices the description's power-bench probe
     "output_devices" names (npn13G2 terminals c b e bn), as the bench sees them."""
     names = probes.get("output_devices")
     if not names:
@@ -190,7 +196,7 @@ def vce_pairs(dut: Dut, probes: dict) -> list[tuple[str, str]]:
     from .benches import ROLE_NODES
     pin_nodes = {pin: ROLE_NODES[role] for role, pin in dut.pins.items()}
     found = circuit.device_nodes(dut.include.read_text(), dut.subckt, names, "npn13G2", pin_nodes)
-    return [(n[0], n[2]) for n in found.values()]
+    return [(n[0], n[2], n[1]) for n in found.values()]
 
 
 ICMAX_PER_EMITTER_A = 3.5e-3   # NPN13G2_ICMAX at AE = 0.07 x 0.9 um2 (SG13G2 Process Specification, section 3.1);
@@ -280,7 +286,7 @@ def run_view(block: str, view: str, dut_file: Path, corner_names: list[str], wor
     for c, (f, res) in zip(corner_names, out):
         figs += f
         if "power" in res:
-            (rep / f"power_{view}_{c}.txt").write_text(power.format_table(res["power"]) + "\n\n"
+            (rep / f"power_{view}_{c}.txt").write_text(_model_line() + "\n" + power.format_table(res["power"]) + "\n\n"
                                                        + power.format_convergence(res["power"]) + "\n")
             pts = [{k: p[k] for k in ("pin_dbm", "pout_dbm", "gain_db", "pae_pct", "vce_peak_v", "pdc_w")}
                    for p in res["power"]["table"]]
@@ -288,6 +294,14 @@ def run_view(block: str, view: str, dut_file: Path, corner_names: list[str], wor
                 {"block": block, "view": view, "corner": c, "run": _run_id(block, "power", c, view, dut_file),
                  "numerics": res["power"]["numerics_text"], "points": pts}, indent=1) + "\n")
     return figs
+
+
+def _model_line() -> str:
+    """The npn13G2 model the run used: the copy's digest and each kit file's path and sha256 (agrelle.models)."""
+    from . import models
+    rec = models.record()
+    return (f"npn13G2 model: kit files with qco = 0 (agrelle/models.py), copy digest {rec['digest']}; "
+            + "; ".join(f"{f['kit_path']} sha256 {f['kit_sha256']}" for f in rec["files"].values()))
 
 
 def judged(rec: dict) -> dict:

@@ -46,14 +46,27 @@ def run_dir(*parts: str) -> Path:
 
 
 def private_home(folder) -> dict:
-    """An environment for one KLayout, xschem or kpex process whose HOME is a fresh folder of its own
-    (folder/home, emptied first): KLayout creates ~/.klayout/{macros,python,drc,...} at every start,
-    and processes that share one HOME (parallel fault copies, a CI with an empty HOME) would race on
-    it. PDK is set to the kit here too."""
-    import os
+    """An environment for one KLayout, kpex, xschem or Magic process with a HOME and a temp folder of
+    its own: HOME is folder/home and TMPDIR, TMP and TEMP are folder/tmp, both emptied first and
+    created here (Python's tempfile.gettempdir() takes TMPDIR only when it exists and is writable,
+    else it falls back to /tmp).
+
+    Why HOME: KLayout creates ~/.klayout/{macros,python,drc,...} at every start, and processes that
+    share one HOME (parallel fault copies, a CI with an empty HOME) would race on it.
+    Why the temp folder: the kit's SG13_dev PCell library (libs.tech/klayout/python/
+    sg13g2_pycell_lib/__init__.py) writes each preprocessed PCell module to the fixed name
+    tempfile.gettempdir()/<module>_pre.py, runs it and deletes it at every KLayout start, so
+    KLayout processes sharing one temp folder can delete each other's file (a fault run failed with
+    FileNotFoundError on bondpad_code_pre.py, then "PCell library SG13_dev is not loaded").
+    PDK is set to the kit here too."""
     import shutil
-    home = Path(folder) / "home"
-    if home.exists():
-        shutil.rmtree(home)
-    home.mkdir(parents=True)
-    return dict(os.environ, HOME=str(home.resolve()), PDK=KIT_NAME)
+    base = Path(folder)
+    made = {}
+    for name in ("home", "tmp"):
+        d = base / name
+        if d.exists():
+            shutil.rmtree(d)
+        d.mkdir(parents=True)
+        made[name] = str(d.resolve())
+    tmp = made["tmp"]
+    return dict(os.environ, HOME=made["home"], TMPDIR=tmp, TMP=tmp, TEMP=tmp, PDK=KIT_NAME)

@@ -16,7 +16,6 @@ two kit symbol forms the kit's LVS deck cannot read.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -24,7 +23,7 @@ import tempfile
 from pathlib import Path
 
 from . import circuit, devices
-from .paths import REPO, kit_root
+from .paths import REPO, kit_root, private_home
 
 BLOCKS = REPO / "blocks"
 OWN_SYMBOLS = REPO / "agrelle" / "xschem"
@@ -140,9 +139,10 @@ def netlist(sch: Path, run: Path, lvs: bool, libs: tuple = ()) -> Path:
     if not rc.is_file():
         raise SchematicError(f"kit xschemrc missing: {rc}")
     run.mkdir(parents=True, exist_ok=True)
-    home = Path(tempfile.mkdtemp(prefix="xschem_home_", dir=run))
-    (home / ".xschem").mkdir()
-    env = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2")
+    # xschem's own HOME and temp folder (TMPDIR, TMP, TEMP), in a fresh folder of this run: see
+    # paths.private_home for why no two tool processes share either
+    env = private_home(tempfile.mkdtemp(prefix="xschem_env_", dir=run))
+    (Path(env["HOME"]) / ".xschem").mkdir()
     paths = [str(sch.parent.parent), str(OWN_SYMBOLS)] + [str(x) for x in libs]
     tcl = (f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{':'.join(paths)}; set top_is_subckt 1; "
            + ("set lvs_netlist 1; " if lvs else "set lvs_netlist 0; "))

@@ -14,7 +14,8 @@ from agrelle import cli
 
 REPO = Path(__file__).resolve().parents[1]
 MODULES = ["agrelle/check.py", "agrelle/datasheet.py", "agrelle/faults.py", "agrelle/flow.py",
-           "agrelle/post.py", "agrelle/signoff/cli.py", "agrelle/layout/__main__.py", "agrelle/plots.py"]
+           "agrelle/post.py", "agrelle/signoff/cli.py", "agrelle/layout/__main__.py", "agrelle/plots.py",
+           "agrelle/models.py"]
 
 
 def test_guarded_maps_exceptions_to_2(capsys):

@@ -8,7 +8,6 @@ skips) when klayout or the kit is missing.
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import subprocess
 
@@ -51,11 +50,13 @@ def drawn(tmp_path_factory):
     exe = shutil.which("klayout")
     if exe is None:
         pytest.fail("klayout is not on PATH: the kit's PCells cannot be drawn")
-    from agrelle.paths import kit_root
+    from agrelle.paths import kit_root, private_home
     d = tmp_path_factory.mktemp("kitcells")
     script, out = d / "probe.py", d / "out.json"
     script.write_text(f"REPO = {str(REPO)!r}\nOUT = {str(out)!r}\n" + SCRIPT)
-    env = dict(os.environ, KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
+    # KLayout's own HOME and temp folder (paths.private_home: the kit's PCell library writes
+    # fixed-name temp files at every start)
+    env = dict(private_home(d / "klayout"), KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
     p = subprocess.run([exe, "-zz", "-n", "sg13g2", "-r", str(script)], capture_output=True, text=True,
                        env=env, timeout=300)
     assert p.returncode == 0 and out.is_file(), p.stdout + p.stderr

@@ -19,11 +19,14 @@ def fake_sweep(base: dict, half: dict, tight: dict | None = None) -> dict:
     pw = {**base, "ip1db_dbm": base["op1db_dbm"] - 9, "ip3db_dbm": base["p3db_dbm"] - 7,
           "pae_peak_pin_dbm": 5.0, "psat_pin_dbm": 15.0, "vce_peak_pin_dbm": 16.0,
           "icmax_a": 0.105, "icc_dc_max_a": 0.040, "icc_dc_max_pin_dbm": 5.0,
+          "vbc_peak_v": 0.61, "vbc_peak_pin_dbm": 16.0,
           "table": [{"pdc_w": 0.036}], "numerics": power.Numerics(), "numerics_text": power.Numerics().text(),
           "stop_rule": "test"}
     pw["convergence"] = {"limits": dict(power.CONVERGENCE_LIMITS), "converged": conv,
-                         "tight": {"figures": tight, "moves": moves["tight"]},
-                         "half_step": {"figures": half, "moves": moves["half_step"]}}
+                         "tight": {"figures": tight, "moves": moves["tight"], "points": [-20.0, -18.0],
+                                   "at": {k: 1.0 for k in power.FIGURE_AT}},
+                         "half_step": {"figures": half, "moves": moves["half_step"], "points": [-20.0, -18.0, 5.0],
+                                       "at": {k: 2.0 for k in power.FIGURE_AT}}}
     return pw
 
 

@@ -169,9 +169,18 @@ def test_op1db_not_reached_or_bad_input_raises():
 # ---------------------------------------------------------------- corners and grids
 
 def test_corner_table_exact():
-    assert corners.deck_lines("typ") == (
+    """The kit's sections and temperatures; the HBT lines name the qco = 0 copy (absolute path) by default
+    and the kit's own cornerHBT.lib when asked for the model as issued."""
+    from agrelle import models
+    assert corners.deck_lines("typ", hbt="kit") == (
         ".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
         ".lib cornerMOSlv.lib mos_tt\n.temp 27\n")
+    assert corners.deck_lines("typ") == (
+        f".lib {models.hbt_corner_lib()} hbt_typ\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
+        ".lib cornerMOSlv.lib mos_tt\n.temp 27\n")
+    assert models.hbt_corner_lib().is_absolute()
+    with pytest.raises(ValueError):
+        corners.deck_lines("typ", hbt="nokit")
     s, f = corners.get("slow"), corners.get("fast")
     assert [x for _, x in s.libs] == ["hbt_wcs", "res_wcs", "cap_wcs", "mos_ss"]
     assert (s.temp, s.vcc(1.5)) == (85.0, pytest.approx(1.425))

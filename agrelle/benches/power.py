@@ -36,14 +36,17 @@ Sweep (power_sweep): 2 dB steps from -20 dBm while the gain is within 0.25 dB of
 output; the points around OP1dB and P3dB are made at most 0.5 dB apart. Psat is the greatest Pout of
 the sweep, P3dB the output 3 dB into compression, the collector peak the greatest over every point.
 Convergence (convergence): the points the figures are read from are run again with RELTOL ten times
-tighter and twice the periods, and with half the time-step cap; each figure's moves are compared
-with CONVERGENCE_LIMITS (0.05 dB, 0.5 PAE points, 0.05 V).
+tighter and twice the periods, and with half the time-step cap; each re-run is widened (rerun_search)
+until every figure of it is read from, and bracketed by, points all run with its numerics, and its
+figures come from those points alone (sweep_figures refuses a table that mixes numerics); each
+figure's moves are compared with CONVERGENCE_LIMITS (0.05 dB, 0.5 PAE points, 0.05 V).
+The npn13G2 model is the kit's with qco = 0 (agrelle.models says why).
 """
 from __future__ import annotations
 
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import astuple, dataclass, replace
 
 import numpy as np
 
@@ -51,6 +54,9 @@ from .. import corners as _corners
 from .. import ngspice, rf
 from ..paths import run_dir
 from . import BenchError, as_dut, header, read_results
+from .sweepfigs import (CONVERGENCE_LIMITS, FIGURE_AT, GREATEST_KEYS, NEAR_TARGET_DB,  # noqa: F401 (re-exported)
+                        bracket, compression_point, convergence, format_convergence, read_points, rerun_search,
+                        sweep_figures, widen)
 
 MAX_WORKERS = 3  # parallel ngspice processes allowed on the shared machine
 
@@ -72,8 +78,8 @@ def point_deck(dut, corner, vcc: float, ibias: float, pin_dbm: float, f0: float,
                settle_periods: int, periods: int, samples_per_period: int,
                col_node: str, rs: float, rl: float, reltol: float = 1e-4,
                steps_per_period: int = 128, vce_pairs=None) -> str:
-    """One transient point. vce_pairs: (collector node, emitter node) of each output device as the
-    bench sees them (x1.<path>.<node>, or 0); default: (x1.<col_node>, 0)."""
+    """One transient point. vce_pairs: (collector node, emitter node[, base node]) of each output device as
+    the bench sees them (x1.<path>.<node>, or 0); default: (x1.<col_node>, 0)."""
     period = 1.0 / f0
     tstep = period / samples_per_period
     tmax = period / steps_per_period
@@ -141,14 +147,19 @@ def analyse_point(t_raw, raw: dict, t_lin, lin: dict, *, pin_dbm: float, f0: flo
     if not np.any(win):
         raise BenchError("no native time points in the analysed window")
     pairs = vce_pairs or [(col_key[2:-1], "0")]
-    vce_peak = max(float(np.max(raw[f"v({c})"][win] - (raw[f"v({e})"][win] if e != "0" else 0.0)))
-                   for c, e in pairs)
+
+    def v(n):
+        return raw[f"v({n})"][win] if n != "0" else 0.0
+    vce_peak = max(float(np.max(v(p[0]) - v(p[1]))) for p in pairs)
+    # with a base node given (collector, emitter, base): the greatest base-collector voltage at the terminals
+    bases = [p for p in pairs if len(p) > 2]
+    vbc_peak = max(float(np.max(v(p[2]) - v(p[0]))) for p in bases) if bases else float("nan")
     pout_dbm = float(rf.w_to_dbm(pout))
     return {
         "pin_dbm": pin_dbm, "pavail_w": pav, "pout_w": pout, "pout_dbm": pout_dbm,
         "gain_db": pout_dbm - pin_dbm, "pdc_w": pdc, "pdc_vcc_w": pdc_vcc, "pdc_ibias_w": pdc_ib,
         "icc_dc_a": icc_dc,
-        "pae_pct": 100.0 * (pout - pav) / pdc, "vce_peak_v": vce_peak,
+        "pae_pct": 100.0 * (pout - pav) / pdc, "vce_peak_v": vce_peak, "vbc_peak_v": vbc_peak,
         "pin_delivered_dbm": float(rf.w_to_dbm(pin_del)) if pin_del > 0 else float("-inf"),
         "pout_harmonic_sum_w": p_harm, "pout_time_domain_w": p_td, "pdc_time_domain_w": pdc_td,
         "h2_dbc": float(rf.db20(hv[2] / hv[1])) if hv.size > 2 else float("nan"),
@@ -165,7 +176,7 @@ class Numerics:
     PDC; if not, the run is repeated twice as long, up to `cap_periods`; past the cap the point fails
     (BenchError), it is never used as it is. The figures come from the last window.
     """
-    reltol: float = 1e-4
+    reltol: float = 1e-5     # 1e-4 left OP1dB moving by up to 0.33 dB at half step (issue 16)
     steps_per_period: int = 128
     min_periods: int = 40
     cap_periods: int = 160
@@ -177,6 +188,10 @@ class Numerics:
         """Tolerance ten times tighter and twice the periods (start and cap)."""
         return replace(self, reltol=self.reltol / 10, min_periods=2 * self.min_periods,
                        cap_periods=2 * self.cap_periods)
+
+    def key(self) -> tuple:
+        """The numerics as a hashable value: points with equal keys were run alike."""
+        return astuple(self)
 
     def half_step(self) -> "Numerics":
         """The time-step cap halved."""
@@ -259,49 +274,12 @@ def run_point(dut, corner: str, *, vcc: float, ibias: float, pin_dbm: float, ind
                         settle_periods=total - w, periods=w, samples_per_period=samples_per_period,
                         rs=rs, rl=rl, tol=tol, vce_pairs=pairs)
     res["periods_run"] = total
+    res["numerics"] = num.key()
     res["settle_history"] = [(n, float(rf.w_to_dbm(a[0])), a[1], float(rf.w_to_dbm(b[0])), b[1])
                              for n, a, b in history]
     res["run_dir"] = rd
     res["seconds"] = time.perf_counter() - t_start
     return res
-
-
-def compression_point(pin_dbm, gain_db, gain_ss_db: float, drop_db: float = 1.0) -> tuple[float, float]:
-    """(input, output) power in dBm where gain first falls drop_db below gain_ss_db.
-
-    Linear interpolation of gain against Pin between the last point above and the first
-    point below the target; Pout = Pin + gain there. pin_dbm must be ascending. Raises
-    BenchError when the gain never falls that far or is already below it at the first point.
-    """
-    pin = np.asarray(pin_dbm, dtype=float)
-    g = np.asarray(gain_db, dtype=float)
-    if pin.ndim != 1 or pin.shape != g.shape or pin.size < 2:
-        raise BenchError("need at least two (Pin, gain) points of equal length")
-    if np.any(np.diff(pin) <= 0):
-        raise BenchError("Pin must be strictly ascending")
-    target = gain_ss_db - drop_db
-    below = np.flatnonzero(g <= target)
-    if below.size == 0:
-        raise BenchError(f"gain never falls {drop_db} dB below {gain_ss_db:.3f} dB "
-                         f"(lowest {g.min():.3f} dB at Pin {pin[np.argmin(g)]:g} dBm)")
-    i = int(below[0])
-    if i == 0:
-        raise BenchError(f"gain at the first point is already {drop_db} dB below {gain_ss_db:.3f} dB")
-    if g[i] == target:
-        p = pin[i]
-    else:
-        frac = (g[i - 1] - target) / (g[i - 1] - g[i])
-        p = pin[i - 1] + frac * (pin[i] - pin[i - 1])
-    return float(p), float(p + target)
-
-
-def bracket(pin_dbm, gain_db, gain_ss_db: float, drop_db: float) -> tuple[int, int]:
-    """Indices of the last point above and the first point at or below gain_ss_db - drop_db."""
-    g = np.asarray(gain_db, dtype=float)
-    below = np.flatnonzero(g <= gain_ss_db - drop_db)
-    if below.size == 0 or below[0] == 0:
-        raise BenchError(f"no bracket of {drop_db} dB compression")
-    return int(below[0]) - 1, int(below[0])
 
 
 # Sweep plan (Pin in dBm): coarse steps while the gain is within COARSE_UNTIL_DB of the first
@@ -414,86 +392,6 @@ def power_sweep(dut, corner: str = "typ", *, vcc: float, ibias: float, f0: float
     return out
 
 
-# Figures of a sweep that convergence() checks, with their limits: ten times tighter tolerance and twice
-# the periods, or half the time step, may move a figure by at most this much.
-CONVERGENCE_LIMITS = {"gain_ss_db": 0.05, "op1db_dbm": 0.05, "p3db_dbm": 0.05, "psat_dbm": 0.05,
-                      "pae_peak_pct": 0.5, "vce_peak_v": 0.05}
-
-
-def read_points(table: list[dict], ss_tol_db: float = 0.1) -> list[int]:
-    """Indices of the points the judged figures are read from: the first (small-signal gain), the two
-    around OP1dB and around P3dB, and the points of the greatest Pout, PAE and Vce with their two
-    neighbours (so that a re-run in which a neighbour overtakes is seen)."""
-    pin = [p["pin_dbm"] for p in table]
-    gain = [p["gain_db"] for p in table]
-    idx = {0}
-    for drop in (1.0, 3.0):
-        idx |= set(bracket(pin, gain, gain[0], drop))
-    for key in ("pout_dbm", "pae_pct", "vce_peak_v"):
-        k = int(np.argmax([p[key] for p in table]))
-        idx |= {j for j in (k - 1, k, k + 1) if 0 <= j < len(table)}   # a neighbour may take the lead
-    return sorted(idx)
-
-
-def convergence(dut, corner: str, table: list[dict], num: Numerics, *, ss_tol_db: float = 0.1,
-                workers: int = 2, **kw) -> dict:
-    """Re-run the points the figures are read from (read_points) with num.tighter() and with
-    num.half_step(); the figures of the table with those points replaced, their moves against the
-    sweep's own, and per figure whether both moves are within CONVERGENCE_LIMITS."""
-    base = sweep_figures(table, ss_tol_db)
-    idx = read_points(table, ss_tol_db)
-    out = {"points": [table[i]["pin_dbm"] for i in idx], "limits": dict(CONVERGENCE_LIMITS)}
-    tag = kw.pop("tag")
-    for name, n2 in (("tight", num.tighter()), ("half_step", num.half_step())):
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            futs = {i: pool.submit(run_point, dut, corner, pin_dbm=table[i]["pin_dbm"], index=i,
-                                   num=n2, tag=f"{tag}_{name}", **kw) for i in idx}
-            t2 = [futs[i].result() if i in futs else p for i, p in enumerate(table)]
-        f2 = sweep_figures(t2, ss_tol_db)
-        out[name] = {"numerics": n2.text(), "figures": {k: f2[k] for k in CONVERGENCE_LIMITS},
-                     "moves": {k: f2[k] - base[k] for k in CONVERGENCE_LIMITS}}
-    out["converged"] = {k: all(abs(out[n]["moves"][k]) <= lim for n in ("tight", "half_step"))
-                        for k, lim in CONVERGENCE_LIMITS.items()}
-    return out
-
-
-def sweep_figures(table: list[dict], ss_tol_db: float = 0.1) -> dict:
-    """The judged figures of a sweep table: small-signal gain (the lowest Pin's), OP1dB, P3dB, Psat (the
-    greatest Pout), peak PAE (the greatest PAE) and the peak collector voltage (the greatest), each
-    with the Pin where it occurs. Greatest values are taken over every point, wherever they sit."""
-    if len(table) < 2:
-        raise BenchError("a sweep needs at least two points")
-    pin = np.array([p["pin_dbm"] for p in table])
-    if np.any(np.diff(pin) <= 0):
-        raise BenchError("sweep points are not in rising Pin order")
-    gain = np.array([p["gain_db"] for p in table])
-    pout = np.array([p["pout_dbm"] for p in table])
-    g_ss = float(gain[0])
-    flags = []
-    ss_delta = float(gain[1] - gain[0])
-    if abs(ss_delta) > ss_tol_db:
-        flags.append(f"small-signal gain not settled: first two points differ by {ss_delta:+.3f} dB "
-                     f"(> {ss_tol_db} dB); start the sweep lower")
-    ip1, op1 = compression_point(pin, gain, g_ss, 1.0)
-    try:
-        ip3, op3 = compression_point(pin, gain, g_ss, 3.0)
-    except BenchError:
-        ip3 = op3 = float("nan")
-    i_sat = int(np.argmax(pout))
-    i_pae = int(np.argmax([p["pae_pct"] for p in table]))
-    i_vce = int(np.argmax([p["vce_peak_v"] for p in table]))
-    i_icc = int(np.argmax([p["icc_dc_a"] for p in table]))
-    return {
-        "icc_dc_max_a": float(table[i_icc]["icc_dc_a"]), "icc_dc_max_pin_dbm": float(pin[i_icc]),
-        "gain_ss_db": g_ss, "ss_delta_db": ss_delta, "flags": flags,
-        "ip1db_dbm": ip1, "op1db_dbm": op1, "ip3db_dbm": ip3, "p3db_dbm": op3,
-        "psat_dbm": float(pout[i_sat]), "psat_pin_dbm": float(pin[i_sat]),
-        "pin_top_dbm": float(pin[-1]), "compression_top_db": float(g_ss - gain[-1]),
-        "pae_peak_pct": float(table[i_pae]["pae_pct"]), "pae_peak_pin_dbm": float(pin[i_pae]),
-        "vce_peak_v": float(table[i_vce]["vce_peak_v"]), "vce_peak_pin_dbm": float(pin[i_vce]),
-    }
-
-
 def format_table(res: dict) -> str:
     """The per-point table as text: Pin, Pout, gain, PDC, PAE, Vce_peak, periods run."""
     rows = [f"{'Pin dBm':>8} {'Pout dBm':>9} {'gain dB':>8} {'PDC mW':>8} {'PAE %':>7} {'Vce_pk V':>8} {'periods':>7}"]
@@ -504,19 +402,3 @@ def format_table(res: dict) -> str:
         rows.append(f"numerics: {res['numerics_text']}")
         rows.append(f"sweep: {res['stop_rule']}")
     return "\n".join(rows)
-
-
-def format_convergence(res: dict) -> str:
-    """The convergence re-runs as text: each figure at the sweep's step, its moves, converged or not."""
-    c = res.get("convergence")
-    if not c:
-        return "convergence: not checked"
-    rows = [f"convergence: points re-run at Pin {', '.join(f'{p:g}' for p in c['points'])} dBm "
-            f"({c.get('seconds', float('nan')):.0f} s; the sweep itself {res.get('sweep_seconds', float('nan')):.0f} s)",
-            f"  tight: {c['tight']['numerics']}", f"  half_step: {c['half_step']['numerics']}",
-            f"{'figure':>14} {'at step':>9} {'tight':>9} {'half step':>9} {'limit':>6}  converged"]
-    for k, lim in c["limits"].items():
-        rows.append(f"{k:>14} {res[k]:9.3f} {c['tight']['figures'][k]:9.3f} {c['half_step']['figures'][k]:9.3f} "
-                    f"{lim:6.2f}  {'yes' if c['converged'][k] else 'NO'}")
-    return "\n".join(rows)
-

@@ -46,7 +46,8 @@ def draw_with_klayout(block: str, out: Path | str | None = None, timeout_s: int 
         raise LayoutError("klayout is not on PATH: the layout needs the kit's PCells inside KLayout")
     out = Path(out) if out else out_dir(block)
     out.mkdir(parents=True, exist_ok=True)
-    # KLayout's own HOME beside the output folder (not in it: the folder holds the outputs only)
+    # KLayout's own HOME and temp folder (paths.private_home) beside the output folder (not in it:
+    # the folder holds the outputs only)
     env = dict(private_home(out.parent / f".{out.name}_klayout"), KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
     files = [out / f.format(block=block) for f in OUTPUTS]
     for p in files:

@@ -46,6 +46,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
@@ -79,10 +80,13 @@ def _kpex_version(kpex: Path) -> str:
     if not (kpex.is_file() and os.access(kpex, os.X_OK)):
         raise PexError(f"kpex executable not found at {kpex}: run scripts/setup_kpex.sh "
                        f"(or set AGRELLE_KPEX)")
-    try:
-        out = subprocess.run([str(kpex), "--version"], capture_output=True, text=True, timeout=120)
-    except OSError as e:
-        raise PexError(f"kpex at {kpex} does not start: {e}") from e
+    # its own HOME and temp folder, like every kpex run (paths.private_home), removed afterwards
+    with tempfile.TemporaryDirectory(prefix="kpex_version_") as d:
+        try:
+            out = subprocess.run([str(kpex), "--version"], capture_output=True, text=True, timeout=120,
+                                 env=private_home(d))
+        except OSError as e:
+            raise PexError(f"kpex at {kpex} does not start: {e}") from e
     m = re.search(r"kpex (\S+)", out.stdout + out.stderr)
     if out.returncode != 0 or not m:
         raise PexError(f"kpex at {kpex} --version failed (exit {out.returncode}): {out.stderr.strip()[:500]}")

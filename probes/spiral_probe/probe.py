@@ -43,7 +43,7 @@ sys.path.insert(0, str(REPO))
 
 import klayout.db as db  # noqa: E402
 
-from agrelle.paths import kit_root, run_dir  # noqa: E402
+from agrelle.paths import kit_root, private_home, run_dir  # noqa: E402
 from agrelle.spiral import LAYERS, Spiral  # noqa: E402
 
 
@@ -179,6 +179,12 @@ def write_gds(cell_fn, name):
     return path, res
 
 
+def tool_env(rd: Path) -> dict:
+    """The kit script's (and its klayout's) own HOME and temp folder, beside rd (rd is emptied file
+    by file before each run, so the folders cannot sit in it); PDK=ihp-sg13g2 (paths.private_home)."""
+    return private_home(rd.parent / f".{rd.name}_env")
+
+
 def run_drc(gds: Path, topcell: str) -> dict:
     kit = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     rd = run_dir("spiral", f"drc_{topcell}")
@@ -187,7 +193,7 @@ def run_drc(gds: Path, topcell: str) -> dict:
     cmd = [kit_python(), str(kit), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={rd}",
            "--mp=2", "--no_density"]
     t0 = time.time()
-    p = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    p = subprocess.run(cmd, capture_output=True, text=True, env=tool_env(rd))
     (rd / "stdout.log").write_text(p.stdout + "\n" + p.stderr)
     dbs = list(rd.glob("*_full.lyrdb"))
     # run_drc.py exits 0 when clean and 1 when it found violations; anything else, or a
@@ -216,7 +222,7 @@ def run_lvs(gds: Path, topcell: str, netlist_text: str, tag: str) -> dict:
     ref.write_text(netlist_text)
     cmd = [kit_python(), str(kit), f"--layout={gds}", f"--netlist={ref}", f"--run_dir={rd}",
            f"--topcell={topcell}", "--run_mode=deep"]
-    p = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    p = subprocess.run(cmd, capture_output=True, text=True, env=tool_env(rd))
     text = p.stdout + "\n" + p.stderr
     for f in rd.glob("*.log"):
         text += "\n" + f.read_text(errors="replace")

@@ -81,8 +81,8 @@ committed file, so its design is the committed one.
   skin-effect, bar-inductance, MIM and rppd models), `spiral` (our spirals: geometry, layout, lumped
   model, LVS parameters), `hbt` (npn13G2 device facts by simulation), `circuit` (blocks, netlists,
   instance lines from subcircuit lines), `schematic` (xschem views and headless netlisting),
-  `ngspice` (ngspice through spicelib, binary raw files), `benches/` (S-parameters, power sweep),
-  `rf`, `corners`, `flow` (the steps, benches chosen by the specification rows), `verdict` (the one
+  `ngspice` (ngspice through spicelib, binary raw files), `benches/` (S-parameters, power sweep, its figures and convergence re-runs),
+  `rf`, `corners`, `models` (the npn13G2 model copy with qco = 0), `flow` (the steps, benches chosen by the specification rows), `verdict` (the one
   verdict of a figure against its row), `spec` and `check` (specification table, check, unmet list),
   `datasheet`, `backannotate`, `post` (post-layout netlist), `layout/` (kit PCells, drawing helpers,
   ports), `signoff/` (DRC, LVS, ring rule, klayout-pex), `faults` (planted faults).
@@ -127,12 +127,21 @@ under `$PDK_ROOT`, Python 3.11.7 (`.venv`: numpy 2.4.6, scipy 1.17.1, scikit-rf 
   field solver behind it.
 - ngspice warnings: a log line that says "warning" fails the run unless it matches, in full, one entry of
   `agrelle.ngspice.ALLOWED_WARNINGS` (each commented with why it is harmless and when it holds).
-- Large-signal figures: each transient point runs at RELTOL 1e-4 with a time-step cap of T/128 and is
+- Large-signal figures: each transient point runs at RELTOL 1e-5 with a time-step cap of T/128 and is
   settled by a stop rule (two successive 5-period windows within 0.02 dB and 0.5 %, runs of 40 periods
   doubled up to 160); the points each figure is read from are re-run with RELTOL/10 and twice the
-  periods, and with half the step cap; a figure moved by more than 0.05 dB (0.5 PAE points, 0.05 V) is
-  not converged and never meets its row; rows are judged on the worse of step and half step. The kit's
-  npn13G2 in ngspice 45 gives results that move further the smaller the step in saturation (the
-  datasheet's convergence note says what was run and read), so OP1dB, P3dB and Psat do not converge.
+  periods, and with half the step cap, each re-run widened until its figures are read from, and
+  bracketed by, points all run with its numerics (a table that mixes steps is refused); a figure moved
+  by more than 0.05 dB (0.5 PAE points, 0.05 V) is not converged and never meets its row; rows are
+  judged on the worse of step and half step. RELTOL 1e-4 left OP1dB moving by up to 0.33 dB at half
+  step (pa_ab at slow).
+- npn13G2 is simulated from a copy of the kit's HBT model files with qco = 0, derived by `make setup`
+  (`python -m agrelle.models`) into build/models/ with the kit files' paths and checksums; nothing else
+  differs. ngspice 45's VBIC code stamps the epi charge Qbcx without its -gbcx*Vbcx right-hand-side term
+  (vbicload.c), so with the kit's model as issued every figure in saturation drifts as the step shrinks;
+  tests/test_vbic_qco.py shows that drift and its absence with the copy, and fails once ngspice is fixed.
+- KLayout, kpex and xschem each run with a HOME and a temp folder (TMPDIR, TMP, TEMP) of their own
+  (`agrelle.paths.private_home`): the kit's SG13_dev PCell library writes fixed-name files into the temp
+  folder at every start, and processes sharing one deleted each other's (tests/test_kit_tmp.py).
 - DRC: the kit's `run_drc.py` with every default rule. Density and fill are not run because this cell is
   not a finished tile.
