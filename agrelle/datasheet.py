@@ -114,6 +114,8 @@ def value_text(f: dict) -> str:
     u = f" {f['unit']}" if f["unit"] else ""
     n = f["numerics"]
     conv = "converged" if f.get("converged") else "NOT CONVERGED"
+    if f.get("not_reached"):
+        conv = "NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged"
     return (f"{f['value']:.{d}f}{u} (worse of: step {n['step']} {f['at_step']:.{d + 1}f}, half step "
             f"{f['at_half_step']:.{d + 1}f}; RELTOL/10 and 2x periods {f['at_tighter_tolerance']:.{d + 1}f}; "
             f"limit of a move {f['moves']['limit']:g}; {conv})")

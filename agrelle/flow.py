@@ -146,6 +146,8 @@ def _power_figs(pw: dict) -> list[tuple]:
             "moves": {"half_step": _r(half - base), "tighter_tolerance": _r(tight - base), "limit": lim},
             "converged": bool(conv["converged"][key]),
         }
+        if key == "psat_dbm" and not pw.get("psat_reached", True):
+            extra["not_reached"] = True      # the output still rises at the sweep's Pin cap: never converged
         if key in _AT:
             extra["at"] = {"Pin_dBm": _r(pw[_AT[key]])}
             extra["at_half_step_Pin_dBm"] = _r(conv["half_step"]["at"][key])

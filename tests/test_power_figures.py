@@ -105,3 +105,22 @@ def test_benches_follow_the_table(tmp_path, monkeypatch):
     flow._run_power(None, "typ", {"vcc": 1.5, "ibias": 1e-3}, {}, "t")
     assert seen["sp"]["f0"] == 30e9 and (seen["sp"]["f_start"], seen["sp"]["f_stop"]) == (2e9, 90e9)
     assert seen["pw"]["f0"] == 30e9
+
+
+def test_psat_not_reached_is_marked_and_never_met():
+    """A sweep whose output still rises at its Pin cap (power_sweep: psat_reached False, Psat not converged)
+    gives a Psat record marked not reached, printed as such, and never met; a reached one is not marked."""
+    from agrelle import datasheet
+    for reached in (False, True):
+        pw = fake_sweep(BASE, BASE)
+        pw["psat_reached"] = reached
+        if not reached:
+            pw["convergence"]["converged"]["psat_dbm"] = False
+        v, x = recs(pw)["psat"]
+        rec = {"row": "psat", "value": v, "corner": "fast", "view": "pre", "unit": "dBm", **x}
+        if reached:
+            assert "not_reached" not in x and verdict.judge(rec, spec.row("psat")) == "meets"
+        else:
+            assert x["not_reached"] is True and x["converged"] is False
+            assert verdict.judge(rec, spec.row("psat")) == "not converged"
+            assert "NOT REACHED" in datasheet.value_text(rec)

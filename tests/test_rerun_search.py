@@ -36,7 +36,7 @@ def sweep(**kw):
 def runner_for(**kw):
     calls = []
 
-    def runner(pin, i, num):
+    def runner(pin, i, num, name):
         calls.append(i)
         return point(pin, num.key(), **kw)
     return runner, calls
@@ -65,7 +65,7 @@ def test_half_step_maximum_outside_the_first_set_is_found(key, arg, side, which)
     k1 = min(cands, key=lambda i: abs(i - k0)) if which == "near" else max(cands, key=lambda i: abs(i - k0))
     half_kw = {arg: PINS[k1]}
     runner, calls = runner_for(**half_kw)
-    conv = convergence(None, "typ", base, NUM, runner=runner, workers=1)
+    conv = convergence(base, NUM, runner, workers=1)
     want = full_at(NUM.half_step(), **half_kw)
     assert conv["half_step"]["figures"][key] == pytest.approx(want[key], abs=1e-12)
     assert conv["half_step"]["at"][key] == PINS[k1]
@@ -82,7 +82,7 @@ def test_two_candidate_maxima_both_orders(first_side):
     k0 = int(max(range(len(PINS)), key=lambda i: base[i]["pout_dbm"]))
     peak = PINS[k0 - 1] if first_side == "low" else PINS[k0 + 1]
     runner, _ = runner_for(peak_pin=peak)
-    conv = convergence(None, "typ", base, NUM, runner=runner, workers=1)
+    conv = convergence(base, NUM, runner, workers=1)
     assert conv["half_step"]["at"]["psat_dbm"] == peak
     assert conv["half_step"]["figures"]["psat_dbm"] == pytest.approx(14.0)
 
@@ -93,7 +93,7 @@ def test_compression_bracket_moves_and_is_rebracketed(dx):
     two re-run points adjacent on the grid, and equals the figure of a whole half-step sweep."""
     base = sweep()
     runner, _ = runner_for(gain_drop_at=2.0 + dx)
-    conv = convergence(None, "typ", base, NUM, runner=runner, workers=1)
+    conv = convergence(base, NUM, runner, workers=1)
     want = full_at(NUM.half_step(), gain_drop_at=2.0 + dx)
     assert conv["half_step"]["figures"]["op1db_dbm"] == pytest.approx(want["op1db_dbm"], abs=1e-12)
     assert conv["half_step"]["figures"]["p3db_dbm"] == pytest.approx(want["p3db_dbm"], abs=1e-12)
@@ -103,7 +103,7 @@ def test_compression_bracket_moves_and_is_rebracketed(dx):
 def test_every_figure_equals_a_whole_sweep_at_the_rerun_numerics():
     kw = dict(peak_pin=9.0, pae_peak_pin=1.0, vce_peak_pin=11.0, gain_drop_at=3.0, scale=1.3)
     runner, _ = runner_for(**kw)
-    conv = convergence(None, "typ", sweep(), NUM, runner=runner, workers=1)
+    conv = convergence(sweep(), NUM, runner, workers=1)
     for name, n2 in (("half_step", NUM.half_step()), ("tight", NUM.tighter())):
         want = full_at(n2, **kw)
         for k in power.CONVERGENCE_LIMITS:
@@ -117,12 +117,12 @@ def test_moves_and_verdict_from_the_rerun_points():
     for lift, ok in ((0.06, False), (0.04, True)):
         base = sweep()
 
-        def runner(pin, i, num, lift=lift):
+        def runner(pin, i, num, name, lift=lift):
             p = point(pin, num.key())
             if num == NUM.half_step():
                 p["pout_dbm"] += lift
             return p
-        conv = convergence(None, "typ", base, NUM, runner=runner, workers=1)
+        conv = convergence(base, NUM, runner, workers=1)
         assert conv["half_step"]["moves"]["psat_dbm"] == pytest.approx(lift)
         assert conv["converged"]["psat_dbm"] is ok
 
@@ -141,11 +141,11 @@ def test_mixed_numerics_table_is_refused():
 def test_rerun_points_all_carry_the_rerun_numerics():
     seen = []
 
-    def runner(pin, i, num):
-        seen.append(num)
+    def runner(pin, i, num, name):
+        seen.append((num, name))
         return point(pin, num.key())
-    convergence(None, "typ", sweep(), NUM, runner=runner, workers=1)
-    assert set(seen) == {NUM.half_step(), NUM.tighter()}
+    convergence(sweep(), NUM, runner, workers=1)
+    assert set(seen) == {(NUM.half_step(), "half_step"), (NUM.tighter(), "tight")}
 
 
 def test_runner_that_returns_the_wrong_points_fails():
@@ -172,6 +172,6 @@ def test_compression_later_at_half_step_walks_up(dx):
     search walks up the grid until the re-run points bracket the 1 dB point."""
     base = sweep()
     runner, _ = runner_for(gain_drop_at=2.0 + dx)
-    conv = convergence(None, "typ", base, NUM, runner=runner, workers=1)
+    conv = convergence(base, NUM, runner, workers=1)
     want = full_at(NUM.half_step(), gain_drop_at=2.0 + dx)
     assert conv["half_step"]["figures"]["op1db_dbm"] == pytest.approx(want["op1db_dbm"], abs=1e-12)

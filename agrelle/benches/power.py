@@ -384,7 +384,11 @@ def power_sweep(dut, corner: str = "typ", *, vcc: float, ibias: float, f0: float
     out["sweep_seconds"] = time.perf_counter() - t_start
     if check:
         t_conv = time.perf_counter()
-        out["convergence"] = convergence(dut, c.name, table, num, ss_tol_db=ss_tol_db, workers=workers, **kw)
+        rkw = {k: v for k, v in kw.items() if k != "tag"}
+
+        def rerun(pin, i, n2, name):
+            return run_point(dut, c.name, pin_dbm=pin, index=i, num=n2, tag=f"{tag}_{name}", **rkw)
+        out["convergence"] = convergence(table, num, rerun, ss_tol_db=ss_tol_db, workers=workers)
         out["convergence"]["seconds"] = time.perf_counter() - t_conv
         if capped:
             out["convergence"]["converged"]["psat_dbm"] = False

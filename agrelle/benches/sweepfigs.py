@@ -144,30 +144,20 @@ def rerun_search(table: list[dict], first: list[int], run, max_rounds: int = 20)
     raise BenchError(f"re-run search did not close in {max_rounds} rounds ({len(runs)} points re-run)")
 
 
-def convergence(dut, corner: str, table: list[dict], num, *, ss_tol_db: float = 0.1,
-                workers: int = 2, runner=None, **kw) -> dict:
+def convergence(table: list[dict], num, runner, *, ss_tol_db: float = 0.1, workers: int = 2) -> dict:
     """Re-run the points the figures are read from (read_points) with num.tighter() and with
     num.half_step(), widened (rerun_search) until each figure of each re-run is read from, and bracketed
     by, points all run with that re-run's numerics; the figures of those points alone, their moves
     against the sweep's own, and per figure whether both moves are within CONVERGENCE_LIMITS.
-    runner(pin_dbm, index, num) -> point replaces run_point (tests)."""
+    runner(pin_dbm, index, numerics, name) -> point runs one point ("tight" or "half_step" in name);
+    power_sweep passes one that runs power.run_point, tests a synthetic one."""
     base = sweep_figures(table, ss_tol_db)
     first = read_points(table, ss_tol_db)
     out = {"points": [table[i]["pin_dbm"] for i in first], "limits": dict(CONVERGENCE_LIMITS)}
-    tag = kw.pop("tag", "power")
     for name, n2 in (("tight", num.tighter()), ("half_step", num.half_step())):
-        if runner is None:
-            from .power import run_point
-
-            def one(pin, i, n2=n2, name=name):
-                return run_point(dut, corner, pin_dbm=pin, index=i, num=n2, tag=f"{tag}_{name}", **kw)
-        else:
-            def one(pin, i, n2=n2):
-                return runner(pin, i, n2)
-
-        def run(idx, one=one):
+        def run(idx, n2=n2, name=name):
             with ThreadPoolExecutor(max_workers=workers) as pool:
-                futs = {i: pool.submit(one, table[i]["pin_dbm"], i) for i in idx}
+                futs = {i: pool.submit(runner, table[i]["pin_dbm"], i, n2, name) for i in idx}
                 return {i: f.result() for i, f in futs.items()}
         runs = rerun_search(table, first, run)
         t2 = [runs[i] for i in sorted(runs)]

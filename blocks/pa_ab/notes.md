@@ -88,3 +88,23 @@ move. The helpers zin_at_min and mirror_icq now take the top block as a paramete
 and scale VCC by the corner (pa_ab calls them at typ only, where the scale is 1). The power bench now
 also prints, for both stages, the greatest DC collector current of each sweep against NPN13G2_ICMAX
 scaled to the emitter length (105 mA for 27 um; SG13G2 Process Specification, section 3.1).
+
+## Issue 16: the model copy with qco = 0, RELTOL 1e-5, half-step figures from half-step points (2026-12-17)
+
+- Every bench now simulates npn13G2 from the kit's model files with qco = 0 (agrelle/models.py; why: the
+  datasheet's model note, ngspice 45's VBIC Qbcx stamp). The design did not move: the analysis gives
+  byte-identical design files and analysis figures with the copy.
+- With the copy at RELTOL 1e-4 (T/128) OP1dB still moved at half step by +0.19 / +0.33 / +0.11 dB (typ / slow /
+  fast) and P3dB and Psat by up to 0.13 dB with the tighter tolerance; at RELTOL 1e-5 every figure converges
+  except Psat at fast, where the output still rises at the sweep's Pin cap of 20 dBm (not reached). A
+  reference run of both stages at RELTOL 1e-6, T/512, 80-320 periods agreed with the RELTOL 1e-5, T/128
+  figures within 0.03 dB, 0.04 PAE points and 0.01 V (scratch runs, not in CI).
+- Figures before -> after this issue (pre typ / slow / fast): OP1dB 12.23 / 9.56 / 14.22 dBm (not converged) ->
+  12.23 / 9.52 / 14.20 (converged; slow still misses the binding row); peak PAE 33.0 / 27.4 / 35.5 -> 32.9 /
+  27.6 / 35.6 %; Psat 16.0 / 13.9 / 17.8 (not converged) -> 16.8 / 14.5 (converged) / 17.8 dBm (not reached);
+  collector peak 3.24 / 2.73 / 4.04 V -> 3.35 / 2.81 / 4.01 V (converged; fast above the 3.8 V stretch row).
+  Post typ: OP1dB 12.45 -> 12.45 dBm; PAE 32.8 -> 33.0 %; Psat 14.8 (not converged) -> 16.0 dBm (converged,
+  meets the stretch row); collector peak 3.35 V (not converged) -> 3.85 V (converged; above the 3.8 V stretch
+  row: the drifting model had hidden it). The once-met binding rows (post gain, S11, k, OP1dB, PAE; pre S11,
+  k, PAE) are all still met.
+

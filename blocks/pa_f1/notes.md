@@ -74,7 +74,20 @@ rows once met keep gating). Not attempted this session.
 - cs_doubled (blocks/pa_f1_load/faults/): the brief's "2f0 tank capacitor doubled: PAE".
 - emitter_halved_f1 (blocks/pa_core/faults/): the brief's "Emitter length halved: OP1dB", on pa_f1.
 - rb_shorted (blocks/pa_bias/faults/): runs on pa_f1 and on pa_ab.
-pa_f1's clean design does not meet the PAE row (fast: not converged) nor the OP1dB row (slow: 9.72
-dBm); the two row faults are then caught on rows the clean design already misses at one corner, so
-their catch does not by itself show the check's sensitivity. The sign-off faults of the shared blocks
+pa_f1's clean design does not meet the OP1dB row (slow: 9.75 dBm, converged since issue 16); it meets the
+PAE row at every corner since issue 16 (28.2 % at slow; before, fast was not converged). The OP1dB fault
+(emitter_halved_f1) is then caught on a row the clean design already misses at one corner, so its catch
+does not by itself show the check's sensitivity; cs_doubled's PAE row is met by the clean design. The sign-off faults of the shared blocks
 (lvs, drc, ring) do not run on pa_f1 until it has a layout: the unmet list names them.
+
+## Issue 16: the model copy with qco = 0 and RELTOL 1e-5 (2026-12-17)
+
+Every bench now simulates npn13G2 with qco = 0 (agrelle/models.py; the datasheet's model note) at RELTOL
+1e-5, and half-step figures come from half-step points only. Figures before -> after (pre typ / slow / fast):
+OP1dB 10.96 / 9.72 / 11.72 -> 10.96 / 9.75 / 11.75 dBm (converged; slow misses the binding row); peak PAE
+32.6 / 27.6 / 30.7 (fast not converged) -> 32.4 / 28.2 / 30.2 % (converged); Psat 13.6 / 12.0 / 15.1 (not
+converged) -> 14.6 (not reached at the 20 dBm Pin cap) / 12.8 (converged) / 15.3 dBm (not reached); collector
+peak 2.97 / 2.38 / 3.85 -> 3.55 / 2.51 / 3.88 V (converged; fast above the 3.8 V stretch row). The drifting
+kit model had put the typ collector peak 0.6 V low (2.97 against 3.55 V): the margin to the 3.8 V row at typ
+is 0.25 V, not 0.8 V.
+
