@@ -44,7 +44,7 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 | pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 12.4 dB (worse of: step T/128 12.36, half step 12.36; RELTOL/10 and 2x periods 12.36; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 14.2 dBm (worse of: step T/128 14.20, half step 14.21; RELTOL/10 and 2x periods 14.20; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_ab | pae | binding | Peak PAE | >= 25 % | pre | fast | 36 % (worse of: step T/128 35.6, half step 35.6; RELTOL/10 and 2x periods 35.7; limit of a move 0.5; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | fast | 17.8 dBm (worse of: step T/128 17.79, half step 17.79; RELTOL/10 and 2x periods 17.81; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | fast | 17.8 dBm (worse of: step T/128 17.79, half step 17.79; RELTOL/10 and 2x periods 17.81; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 4.0 V (worse of: step T/128 4.01, half step 4.01; RELTOL/10 and 2x periods 4.01; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_ab | s11 | binding | S11 | <= -10 dB | post | typ | -10.45 dB | meets | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_ab | k | binding | k | > 1 | post | typ | K_min 1.964, delta_max 0.9083 | meets | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
@@ -58,7 +58,7 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 | pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.3 dB (worse of: step T/128 10.26, half step 10.27; RELTOL/10 and 2x periods 10.27; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 11.0 dBm (worse of: step T/128 10.96, half step 10.96; RELTOL/10 and 2x periods 10.96; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | typ | 32 % (worse of: step T/128 32.4, half step 32.4; RELTOL/10 and 2x periods 32.5; limit of a move 0.5; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | typ | 14.6 dBm (worse of: step T/128 14.60, half step 14.61; RELTOL/10 and 2x periods 14.59; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
+| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | typ | 14.6 dBm (worse of: step T/128 14.60, half step 14.61; RELTOL/10 and 2x periods 14.59; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.5 V (worse of: step T/128 3.54, half step 3.54; RELTOL/10 and 2x periods 3.53; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_f1 | s11 | binding | S11 | <= -10 dB | pre | slow | -10.97 dB | meets | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_f1 | k | binding | k | > 1 | pre | slow | K_min 1.181, delta_max 0.9288 | meets | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
@@ -72,7 +72,7 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 | pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 11.5 dB (worse of: step T/128 11.50, half step 11.50; RELTOL/10 and 2x periods 11.51; limit of a move 0.05; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 11.8 dBm (worse of: step T/128 11.75, half step 11.75; RELTOL/10 and 2x periods 11.76; limit of a move 0.05; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | fast | 30 % (worse of: step T/128 30.4, half step 30.2; RELTOL/10 and 2x periods 30.4; limit of a move 0.5; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | fast | 15.3 dBm (worse of: step T/128 15.35, half step 15.35; RELTOL/10 and 2x periods 15.35; limit of a move 0.05; NOT CONVERGED) | NOT CONVERGED (never met) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
+| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | fast | 15.3 dBm (worse of: step T/128 15.35, half step 15.35; RELTOL/10 and 2x periods 15.35; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 | pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 3.9 V (worse of: step T/128 3.88, half step 3.88; RELTOL/10 and 2x periods 3.88; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
 
 ## The stages side by side
