@@ -118,9 +118,18 @@ def derive(dest: Path | None = None) -> dict:
         _write(dest / name, new)
         rec["files"][name] = {"kit_path": str(src), "kit_sha256": _sha(text), "copy_sha256": _sha(new),
                               "changed": [list(c) for c in changed]}
-    rec["digest"] = _sha(json.dumps(rec["files"], sort_keys=True))[:10]
+    rec["digest"] = _digest(rec["files"], dest)
     _write(dest / "record.json", json.dumps(rec, indent=1) + "\n")
     return rec
+
+
+def _digest(files: dict, dest: Path) -> str:
+    """A digest of the kit files' checksums and of what the copy changes, with the copy's folder and the kit's
+    folder written as <copy> and <kit>: the same kit gives the same digest in every checkout (run ids and the
+    datasheet's staleness check compare it)."""
+    norm = json.dumps({n: {"kit_sha256": f["kit_sha256"], "changed": f["changed"]} for n, f in files.items()},
+                      sort_keys=True).replace(str(dest), "<copy>").replace(str(kit_dir()), "<kit>")
+    return _sha(norm)[:10]
 
 
 def _write(path: Path, text: str) -> None:
@@ -144,7 +153,8 @@ def _record() -> dict:
     dest = out_dir()
     try:
         rec = json.loads((dest / "record.json").read_text(encoding=ENC))
-        ok = rec.get("kit_dir") == str(kit_dir()) and set(rec["files"]) == set(QCO_FILES + (CORNER_FILE,))
+        ok = rec.get("kit_dir") == str(kit_dir()) and set(rec["files"]) == set(QCO_FILES + (CORNER_FILE,)) \
+            and rec.get("digest") == _digest(rec["files"], dest.resolve())
         for name, f in rec["files"].items():
             ok = ok and _sha((kit_dir() / name).read_text(encoding=ENC)) == f["kit_sha256"] \
                 and _sha((dest / name).read_text(encoding=ENC)) == f["copy_sha256"]

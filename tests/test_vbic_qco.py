@@ -331,3 +331,19 @@ def test_copy_differs_only_in_qco_and_include_lines():
                 want = copy_dir / f if f in models.QCO_FILES else kit / f
                 assert target.is_absolute() and target == want and target.is_file(), (x, y)
     assert os.path.samefile(copy_dir, models.out_dir())
+
+
+def test_copy_digest_does_not_depend_on_where_the_copy_lies(tmp_path, monkeypatch):
+    """The digest that run ids and the datasheet's staleness check carry is the same for copies derived in
+    two folders (the include lines name each copy's own absolute path), and a record whose digest was
+    tampered with is derived again."""
+    a = models.derive(tmp_path / "one" / "models")
+    b = models.derive(tmp_path / "two" / "deeper" / "models")
+    assert a["digest"] == b["digest"]
+    assert a["files"][models.CORNER_FILE]["copy_sha256"] != b["files"][models.CORNER_FILE]["copy_sha256"]
+    monkeypatch.setattr(models, "out_dir", lambda: tmp_path / "one" / "models")
+    rec_file = tmp_path / "one" / "models" / "record.json"
+    rec = json.loads(rec_file.read_text())
+    rec["digest"] = "0" * 10
+    rec_file.write_text(json.dumps(rec))
+    assert models.record()["digest"] == a["digest"]

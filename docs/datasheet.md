@@ -25,55 +25,55 @@ Blocks: **pa_ab** = class-AB form of the 28 GHz stage (the comparison variant): 
 
 | block | row | class | quantity | limit | view | corner | value | verdict | run |
 |---|---|---|---|---|---|---|---|---|---|
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | typ | -19.22 dB | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | k | binding | k | > 1 | pre | typ | K_min 1.466, delta_max 0.9425 | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.9 dB (worse of: step T/128 10.95, half step 10.95; RELTOL/10 and 2x periods 10.95; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 12.2 dBm (worse of: step T/128 12.23, half step 12.23; RELTOL/10 and 2x periods 12.23; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | typ | 33 % (worse of: step T/128 33.0, half step 33.0; RELTOL/10 and 2x periods 32.9; limit of a move 0.5; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | typ | 16.8 dBm (worse of: step T/128 16.76, half step 16.76; RELTOL/10 and 2x periods 16.72; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.4 V (worse of: step T/128 3.35, half step 3.35; RELTOL/10 and 2x periods 3.34; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | slow | -14.43 dB | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | k | binding | k | > 1 | pre | slow | K_min 1.227, delta_max 0.941 | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 9.0 dB (worse of: step T/128 8.98, half step 8.99; RELTOL/10 and 2x periods 8.98; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 9.5 dBm (worse of: step T/128 9.52, half step 9.53; RELTOL/10 and 2x periods 9.48; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | slow | 28 % (worse of: step T/128 27.6, half step 27.6; RELTOL/10 and 2x periods 27.5; limit of a move 0.5; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | slow | 14.5 dBm (worse of: step T/128 14.49, half step 14.49; RELTOL/10 and 2x periods 14.48; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.8 V (worse of: step T/128 2.81, half step 2.81; RELTOL/10 and 2x periods 2.81; limit of a move 0.05; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | pre | fast | -10.52 dB | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | k | binding | k | > 1 | pre | fast | K_min 1.591, delta_max 0.9476 | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 12.4 dB (worse of: step T/128 12.36, half step 12.36; RELTOL/10 and 2x periods 12.36; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 14.2 dBm (worse of: step T/128 14.20, half step 14.21; RELTOL/10 and 2x periods 14.20; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | fast | 36 % (worse of: step T/128 35.6, half step 35.6; RELTOL/10 and 2x periods 35.7; limit of a move 0.5; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | fast | 17.8 dBm (worse of: step T/128 17.79, half step 17.79; RELTOL/10 and 2x periods 17.81; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 4.0 V (worse of: step T/128 4.01, half step 4.01; RELTOL/10 and 2x periods 4.01; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | s11 | binding | S11 | <= -10 dB | post | typ | -10.45 dB | meets | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | k | binding | k | > 1 | post | typ | K_min 1.964, delta_max 0.9083 | meets | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | post | typ | 9.3 dB (worse of: step T/128 9.27, half step 9.27; RELTOL/10 and 2x periods 9.27; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | op1db | binding | OP1dB | >= 10 dBm | post | typ | 12.4 dBm (worse of: step T/128 12.45, half step 12.46; RELTOL/10 and 2x periods 12.45; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | pae | binding | Peak PAE | >= 25 % | post | typ | 33 % (worse of: step T/128 33.0, half step 33.0; RELTOL/10 and 2x periods 33.0; limit of a move 0.5; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | psat | stretch | Psat | >= 15 dBm | post | typ | 16.0 dBm (worse of: step T/128 15.99, half step 15.99; RELTOL/10 and 2x periods 15.99; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | post | typ | 3.8 V (worse of: step T/128 3.85, half step 3.85; RELTOL/10 and 2x periods 3.83; limit of a move 0.05; converged) | MISSES | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | typ | -21.12 dB | meets | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | k | binding | k | > 1 | pre | typ | K_min 1.359, delta_max 0.9306 | meets | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.3 dB (worse of: step T/128 10.26, half step 10.27; RELTOL/10 and 2x periods 10.27; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 11.0 dBm (worse of: step T/128 10.96, half step 10.96; RELTOL/10 and 2x periods 10.96; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | typ | 32 % (worse of: step T/128 32.4, half step 32.4; RELTOL/10 and 2x periods 32.5; limit of a move 0.5; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | typ | 14.6 dBm (worse of: step T/128 14.60, half step 14.61; RELTOL/10 and 2x periods 14.59; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.5 V (worse of: step T/128 3.54, half step 3.54; RELTOL/10 and 2x periods 3.53; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | slow | -10.97 dB | meets | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | k | binding | k | > 1 | pre | slow | K_min 1.181, delta_max 0.9288 | meets | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 8.3 dB (worse of: step T/128 8.34, half step 8.35; RELTOL/10 and 2x periods 8.35; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 9.7 dBm (worse of: step T/128 9.75, half step 9.76; RELTOL/10 and 2x periods 9.75; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | slow | 28 % (worse of: step T/128 28.2, half step 28.2; RELTOL/10 and 2x periods 28.2; limit of a move 0.5; converged) | meets | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | slow | 12.8 dBm (worse of: step T/128 12.75, half step 12.75; RELTOL/10 and 2x periods 12.73; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.5 V (worse of: step T/128 2.51, half step 2.51; RELTOL/10 and 2x periods 2.50; limit of a move 0.05; converged) | meets | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | fast | -13.38 dB | meets | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | k | binding | k | > 1 | pre | fast | K_min 1.735, delta_max 0.9321 | meets | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 11.5 dB (worse of: step T/128 11.50, half step 11.50; RELTOL/10 and 2x periods 11.51; limit of a move 0.05; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 11.8 dBm (worse of: step T/128 11.75, half step 11.75; RELTOL/10 and 2x periods 11.76; limit of a move 0.05; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | fast | 30 % (worse of: step T/128 30.4, half step 30.2; RELTOL/10 and 2x periods 30.4; limit of a move 0.5; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | fast | 15.3 dBm (worse of: step T/128 15.35, half step 15.35; RELTOL/10 and 2x periods 15.35; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 3.9 V (worse of: step T/128 3.88, half step 3.88; RELTOL/10 and 2x periods 3.88; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | typ | -19.22 dB | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | k | binding | k | > 1 | pre | typ | K_min 1.466, delta_max 0.9425 | meets | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.9 dB (worse of: step T/128 10.95, half step 10.95; RELTOL/10 and 2x periods 10.95; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 12.2 dBm (worse of: step T/128 12.23, half step 12.23; RELTOL/10 and 2x periods 12.23; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | typ | 33 % (worse of: step T/128 33.0, half step 33.0; RELTOL/10 and 2x periods 32.9; limit of a move 0.5; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | typ | 16.8 dBm (worse of: step T/128 16.76, half step 16.76; RELTOL/10 and 2x periods 16.72; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.4 V (worse of: step T/128 3.35, half step 3.35; RELTOL/10 and 2x periods 3.34; limit of a move 0.05; converged) | meets | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | slow | -14.43 dB | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | k | binding | k | > 1 | pre | slow | K_min 1.227, delta_max 0.941 | meets | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 9.0 dB (worse of: step T/128 8.98, half step 8.99; RELTOL/10 and 2x periods 8.98; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 9.5 dBm (worse of: step T/128 9.52, half step 9.53; RELTOL/10 and 2x periods 9.48; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | slow | 28 % (worse of: step T/128 27.6, half step 27.6; RELTOL/10 and 2x periods 27.5; limit of a move 0.5; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | slow | 14.5 dBm (worse of: step T/128 14.49, half step 14.49; RELTOL/10 and 2x periods 14.48; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.8 V (worse of: step T/128 2.81, half step 2.81; RELTOL/10 and 2x periods 2.81; limit of a move 0.05; converged) | meets | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | pre | fast | -10.52 dB | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | k | binding | k | > 1 | pre | fast | K_min 1.591, delta_max 0.9476 | meets | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 12.4 dB (worse of: step T/128 12.36, half step 12.36; RELTOL/10 and 2x periods 12.36; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 14.2 dBm (worse of: step T/128 14.20, half step 14.21; RELTOL/10 and 2x periods 14.20; limit of a move 0.05; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | pre | fast | 36 % (worse of: step T/128 35.6, half step 35.6; RELTOL/10 and 2x periods 35.7; limit of a move 0.5; converged) | meets | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | pre | fast | 17.8 dBm (worse of: step T/128 17.79, half step 17.79; RELTOL/10 and 2x periods 17.81; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 4.0 V (worse of: step T/128 4.01, half step 4.01; RELTOL/10 and 2x periods 4.01; limit of a move 0.05; converged) | MISSES | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | s11 | binding | S11 | <= -10 dB | post | typ | -10.45 dB | meets | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | k | binding | k | > 1 | post | typ | K_min 1.964, delta_max 0.9083 | meets | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | gain_ss | binding | Small-signal gain | >= 9 dB | post | typ | 9.3 dB (worse of: step T/128 9.27, half step 9.27; RELTOL/10 and 2x periods 9.27; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | op1db | binding | OP1dB | >= 10 dBm | post | typ | 12.4 dBm (worse of: step T/128 12.45, half step 12.46; RELTOL/10 and 2x periods 12.45; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | pae | binding | Peak PAE | >= 25 % | post | typ | 33 % (worse of: step T/128 33.0, half step 33.0; RELTOL/10 and 2x periods 33.0; limit of a move 0.5; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | psat | stretch | Psat | >= 15 dBm | post | typ | 16.0 dBm (worse of: step T/128 15.99, half step 15.99; RELTOL/10 and 2x periods 15.99; limit of a move 0.05; converged) | meets | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | post | typ | 3.8 V (worse of: step T/128 3.85, half step 3.85; RELTOL/10 and 2x periods 3.83; limit of a move 0.05; converged) | MISSES | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | typ | -21.12 dB | meets | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | k | binding | k | > 1 | pre | typ | K_min 1.359, delta_max 0.9306 | meets | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | typ | 10.3 dB (worse of: step T/128 10.26, half step 10.27; RELTOL/10 and 2x periods 10.27; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | typ | 11.0 dBm (worse of: step T/128 10.96, half step 10.96; RELTOL/10 and 2x periods 10.96; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | typ | 32 % (worse of: step T/128 32.4, half step 32.4; RELTOL/10 and 2x periods 32.5; limit of a move 0.5; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | typ | 14.6 dBm (worse of: step T/128 14.60, half step 14.61; RELTOL/10 and 2x periods 14.59; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | typ | 3.5 V (worse of: step T/128 3.54, half step 3.54; RELTOL/10 and 2x periods 3.53; limit of a move 0.05; converged) | meets | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | slow | -10.97 dB | meets | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | k | binding | k | > 1 | pre | slow | K_min 1.181, delta_max 0.9288 | meets | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | slow | 8.3 dB (worse of: step T/128 8.34, half step 8.35; RELTOL/10 and 2x periods 8.35; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | slow | 9.7 dBm (worse of: step T/128 9.75, half step 9.76; RELTOL/10 and 2x periods 9.75; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | slow | 28 % (worse of: step T/128 28.2, half step 28.2; RELTOL/10 and 2x periods 28.2; limit of a move 0.5; converged) | meets | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | slow | 12.8 dBm (worse of: step T/128 12.75, half step 12.75; RELTOL/10 and 2x periods 12.73; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | slow | 2.5 V (worse of: step T/128 2.51, half step 2.51; RELTOL/10 and 2x periods 2.50; limit of a move 0.05; converged) | meets | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | s11 | binding | S11 | <= -10 dB | pre | fast | -13.38 dB | meets | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | k | binding | k | > 1 | pre | fast | K_min 1.735, delta_max 0.9321 | meets | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | gain_ss | binding | Small-signal gain | >= 9 dB | pre | fast | 11.5 dB (worse of: step T/128 11.50, half step 11.50; RELTOL/10 and 2x periods 11.51; limit of a move 0.05; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | op1db | binding | OP1dB | >= 10 dBm | pre | fast | 11.8 dBm (worse of: step T/128 11.75, half step 11.75; RELTOL/10 and 2x periods 11.76; limit of a move 0.05; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | pae | binding | Peak PAE | >= 25 % | pre | fast | 30 % (worse of: step T/128 30.4, half step 30.2; RELTOL/10 and 2x periods 30.4; limit of a move 0.5; converged) | meets | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | psat | stretch | Psat | >= 15 dBm | pre | fast | 15.3 dBm (worse of: step T/128 15.35, half step 15.35; RELTOL/10 and 2x periods 15.35; limit of a move 0.05; NOT REACHED: the output still rises at the sweep's Pin cap, so this is no Psat and never converged) | NOT CONVERGED (never met) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | vce_peak | stretch | Peak collector swing | < 3.8 V (the kit's stated breakdown) | pre | fast | 3.9 V (worse of: step T/128 3.88, half step 3.88; RELTOL/10 and 2x periods 3.88; limit of a move 0.05; converged) | MISSES | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
 
 ## The stages side by side
 
@@ -173,38 +173,38 @@ Each cell: the figure and its verdict; '-' where the stage has no figure in that
 | pa_ab_load | Spiral LO: L (lumped model) | analysis | typ | 232.3 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_ab_load | Spiral LO: series R at 28 GHz (lumped model) | analysis | typ | 3.785 ohm | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
 | pa_ab_load | Spiral LO: L by Mohan current sheet + leads (second formula) | analysis | typ | 199.7 pH | analysis/typ: python -m agrelle.flow analysis --block pa_ab (ngspice-45 decks in build/pa_ab/analysis/) |
-| pa_ab | S21 at 28 GHz | pre | typ | 10.96 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | S22 at 28 GHz | pre | typ | -14.89 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.039 | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | P3dB (output 3 dB into compression) | pre | typ | 14.6 dBm (worse of: step T/128 14.56, half step 14.57; RELTOL/10 and 2x periods 14.55; limit of a move 0.05; converged) | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | typ | 66.08 mA | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | IP1dB | pre | typ | 2.28 dBm | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | typ | 0.8807 V | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | typ | 35.89 mW | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | S21 at 28 GHz | pre | slow | 8.996 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | S22 at 28 GHz | pre | slow | -18.3 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.039 | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | P3dB (output 3 dB into compression) | pre | slow | 13.1 dBm (worse of: step T/128 13.06, half step 13.07; RELTOL/10 and 2x periods 13.03; limit of a move 0.05; converged) | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | slow | 43.32 mA | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | IP1dB | pre | slow | 1.54 dBm | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | slow | 0.8072 V | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | slow | 27.71 mW | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | S21 at 28 GHz | pre | fast | 12.36 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | S22 at 28 GHz | pre | fast | -12.51 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.039 | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | P3dB (output 3 dB into compression) | pre | fast | 15.8 dBm (worse of: step T/128 15.81, half step 15.81; RELTOL/10 and 2x periods 15.80; limit of a move 0.05; converged) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | fast | 91.32 mA | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | IP1dB | pre | fast | 2.837 dBm | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | fast | 0.815 V | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | PDC at the lowest Pin (all supplies) | pre | fast | 46.13 mW | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | S21 at 28 GHz | post | typ | 9.28 dB | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | S22 at 28 GHz | post | typ | -12.16 dB | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | post | typ | 1.079 | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | P3dB (output 3 dB into compression) | post | typ | 14.1 dBm (worse of: step T/128 14.05, half step 14.05; RELTOL/10 and 2x periods 14.05; limit of a move 0.05; converged) | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | post | typ | 53.13 mA | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | IP1dB | post | typ | 4.185 dBm | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | post | typ | 1.068 V | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_ab | PDC at the lowest Pin (all supplies) | post | typ | 34.68 mW | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 7901105867) |
+| pa_ab | S21 at 28 GHz | pre | typ | 10.96 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | S22 at 28 GHz | pre | typ | -14.89 dB | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.039 | pa_ab: sparam/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | typ | 14.6 dBm (worse of: step T/128 14.56, half step 14.57; RELTOL/10 and 2x periods 14.55; limit of a move 0.05; converged) | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | typ | 66.08 mA | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | IP1dB | pre | typ | 2.28 dBm | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | typ | 0.8807 V | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | typ | 35.89 mW | pa_ab: power/pre/typ on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | S21 at 28 GHz | pre | slow | 8.996 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | S22 at 28 GHz | pre | slow | -18.3 dB | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.039 | pa_ab: sparam/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | slow | 13.1 dBm (worse of: step T/128 13.06, half step 13.07; RELTOL/10 and 2x periods 13.03; limit of a move 0.05; converged) | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | slow | 43.32 mA | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | IP1dB | pre | slow | 1.54 dBm | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | slow | 0.8072 V | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | slow | 27.71 mW | pa_ab: power/pre/slow on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | S21 at 28 GHz | pre | fast | 12.36 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | S22 at 28 GHz | pre | fast | -12.51 dB | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.039 | pa_ab: sparam/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | P3dB (output 3 dB into compression) | pre | fast | 15.8 dBm (worse of: step T/128 15.81, half step 15.81; RELTOL/10 and 2x periods 15.80; limit of a move 0.05; converged) | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | fast | 91.32 mA | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | IP1dB | pre | fast | 2.837 dBm | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | fast | 0.815 V | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | PDC at the lowest Pin (all supplies) | pre | fast | 46.13 mW | pa_ab: power/pre/fast on DUT netlist sha256:0ab520ee16 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | S21 at 28 GHz | post | typ | 9.28 dB | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | S22 at 28 GHz | post | typ | -12.16 dB | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | mu (Edwards-Sinsky), least over 1-100 GHz | post | typ | 1.079 | pa_ab: sparam/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | P3dB (output 3 dB into compression) | post | typ | 14.1 dBm (worse of: step T/128 14.05, half step 14.05; RELTOL/10 and 2x periods 14.05; limit of a move 0.05; converged) | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | Greatest DC collector (VCC) current over the sweep, overdrive included | post | typ | 53.13 mA | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | IP1dB | post | typ | 4.185 dBm | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | post | typ | 1.068 V | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_ab | PDC at the lowest Pin (all supplies) | post | typ | 34.68 mW | pa_ab: power/post/typ on DUT netlist sha256:848e3daf0d (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
 | pa_f1 | Knee voltage Vk | analysis | typ | 0.2316 V | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
 | pa_f1 | Supply VCC (chosen from the breakdown row) | analysis | typ | 1.2 V | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
 | pa_f1 | Ropt = (VCC - Vk)^2 / Psat target (inverse class-F) | analysis | typ | 29.66 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
@@ -258,30 +258,30 @@ Each cell: the figure and its verdict; '-' where the stage has no figure in that
 | pa_f1 | |Z| of the whole load at the intrinsic collector at 2f0 | analysis | fast | 45.83 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
 | pa_f1 | |Z| of the whole load at the intrinsic collector at 3f0 | analysis | fast | 15.96 ohm | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
 | pa_f1 | Layout's gain cost measured on pa_ab at typ (post - pre) | analysis | typ | -1.681 dB | analysis: python -m agrelle.flow analysis --block pa_f1 (ngspice-45 decks in build/pa_f1/analysis/) |
-| pa_f1 | S21 at 28 GHz | pre | typ | 10.27 dB | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | S22 at 28 GHz | pre | typ | -7.813 dB | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.051 | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | P3dB (output 3 dB into compression) | pre | typ | 12.5 dBm (worse of: step T/128 12.50, half step 12.50; RELTOL/10 and 2x periods 12.49; limit of a move 0.05; converged) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | typ | 45.75 mA | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | IP1dB | pre | typ | 1.694 dBm | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | typ | 0.9569 V | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | PDC at the lowest Pin (all supplies) | pre | typ | 40.98 mW | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | S21 at 28 GHz | pre | slow | 8.356 dB | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | S22 at 28 GHz | pre | slow | -8.65 dB | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.051 | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | P3dB (output 3 dB into compression) | pre | slow | 11.4 dBm (worse of: step T/128 11.39, half step 11.40; RELTOL/10 and 2x periods 11.38; limit of a move 0.05; converged) | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | slow | 31.53 mA | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | IP1dB | pre | slow | 2.404 dBm | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | slow | 0.8742 V | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | PDC at the lowest Pin (all supplies) | pre | slow | 31.58 mW | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | S21 at 28 GHz | pre | fast | 11.51 dB | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | S22 at 28 GHz | pre | fast | -6.789 dB | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.051 | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | P3dB (output 3 dB into compression) | pre | fast | 13.2 dBm (worse of: step T/128 13.16, half step 13.16; RELTOL/10 and 2x periods 13.17; limit of a move 0.05; converged) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | fast | 62.7 mA | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | IP1dB | pre | fast | 1.242 dBm | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | fast | 0.9161 V | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
-| pa_f1 | PDC at the lowest Pin (all supplies) | pre | fast | 51.84 mW | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 7901105867) |
+| pa_f1 | S21 at 28 GHz | pre | typ | 10.27 dB | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | S22 at 28 GHz | pre | typ | -7.813 dB | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | typ | 1.051 | pa_f1: sparam/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | P3dB (output 3 dB into compression) | pre | typ | 12.5 dBm (worse of: step T/128 12.50, half step 12.50; RELTOL/10 and 2x periods 12.49; limit of a move 0.05; converged) | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | typ | 45.75 mA | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | IP1dB | pre | typ | 1.694 dBm | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | typ | 0.9569 V | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | PDC at the lowest Pin (all supplies) | pre | typ | 40.98 mW | pa_f1: power/pre/typ on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | S21 at 28 GHz | pre | slow | 8.356 dB | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | S22 at 28 GHz | pre | slow | -8.65 dB | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | slow | 1.051 | pa_f1: sparam/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | P3dB (output 3 dB into compression) | pre | slow | 11.4 dBm (worse of: step T/128 11.39, half step 11.40; RELTOL/10 and 2x periods 11.38; limit of a move 0.05; converged) | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | slow | 31.53 mA | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | IP1dB | pre | slow | 2.404 dBm | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | slow | 0.8742 V | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | PDC at the lowest Pin (all supplies) | pre | slow | 31.58 mW | pa_f1: power/pre/slow on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | S21 at 28 GHz | pre | fast | 11.51 dB | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | S22 at 28 GHz | pre | fast | -6.789 dB | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | mu (Edwards-Sinsky), least over 1-100 GHz | pre | fast | 1.051 | pa_f1: sparam/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | P3dB (output 3 dB into compression) | pre | fast | 13.2 dBm (worse of: step T/128 13.16, half step 13.16; RELTOL/10 and 2x periods 13.17; limit of a move 0.05; converged) | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | Greatest DC collector (VCC) current over the sweep, overdrive included | pre | fast | 62.7 mA | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | IP1dB | pre | fast | 1.242 dBm | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | Greatest base-collector voltage v(base) - v(collector) at the output devices' terminals over the sweep (the range over which the epi charge is judged, tests/test_vbic_qco.py) | pre | fast | 0.9161 V | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
+| pa_f1 | PDC at the lowest Pin (all supplies) | pre | fast | 51.84 mW | pa_f1: power/pre/fast on DUT netlist sha256:e89fa28518 (ngspice-45, npn13G2 qco=0 copy 4b6a91a27c) |
 
 ## Breakdown reading
 
