@@ -7,8 +7,8 @@ fast: hbt_bcs, res_bcs, cap_bcs, mos_ff, -40 C, VCC +5 %
 The .lib sections are those of the kit's cornerHBT.lib, cornerRES.lib, cornerCAP.lib
 and cornerMOSlv.lib (found through the .spiceinit sourcepath), except that the HBT sections are
 read from the model copy with qco = 0 (agrelle.models: why, and what else is unchanged) unless a
-caller asks for the kit's model as issued (hbt="kit": the tests that document the ngspice bug). The temperature is set
-with `.temp`; the benches read "Doing analysis at TEMP = ..." back from the ngspice log
+caller asks for the kit's model as issued (hbt="kit": the tests that document the ngspice bug).
+The temperature is set with `.temp`; the benches read "Doing analysis at TEMP = ..." back from the ngspice log
 and fail if it is not the corner's (see check_temp_in_log).
 """
 from __future__ import annotations

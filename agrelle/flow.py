@@ -111,8 +111,6 @@ _POWER = [
                                     "greatest over the whole sweep", "<"),
     (None, "p3db_dbm", "dBm", "P3dB (output 3 dB into compression)", ">="),
 ]
-_AT = {"pae_peak_pct": "pae_peak_pin_dbm", "psat_dbm": "psat_pin_dbm", "vce_peak_v": "vce_peak_pin_dbm",
-       "op1db_dbm": "ip1db_dbm", "p3db_dbm": "ip3db_dbm"}
 
 
 def worse(a: float, b: float, sense: str) -> float:
@@ -148,11 +146,14 @@ def _power_figs(pw: dict) -> list[tuple]:
         }
         if key == "psat_dbm" and not pw.get("psat_reached", True):
             extra["not_reached"] = True      # the output still rises at the sweep's Pin cap: never converged
-        if key in _AT:
-            extra["at"] = {"Pin_dBm": _r(pw[_AT[key]])}
+        if key in power.FIGURE_AT:
+            extra["at"] = {"Pin_dBm": _r(pw[power.FIGURE_AT[key]])}
             extra["at_half_step_Pin_dBm"] = _r(conv["half_step"]["at"][key])
         extra["points_rerun"] = {n: len(conv[n]["points"]) for n in ("tight", "half_step")}
         out.append((row, worse(base, half, sense), unit, quantity, extra))
+    vbc = pw.get("vbc_peak_v")
+    if vbc is None or vbc != vbc:   # missing or NaN
+        raise blocks.BlockError("power bench result has no base-collector peak: the probes gave no base nodes")
     icmax = pw.get("icmax_a")
     if icmax is None:
         raise blocks.BlockError("power bench result has no ICMAX limit for its output devices")

@@ -124,3 +124,16 @@ def test_psat_not_reached_is_marked_and_never_met():
             assert x["not_reached"] is True and x["converged"] is False
             assert verdict.judge(rec, spec.row("psat")) == "not converged"
             assert "NOT REACHED" in datasheet.value_text(rec)
+
+
+def test_missing_base_collector_peak_fails():
+    """A sweep whose probes gave no base nodes (vbc_peak NaN) or no such key cannot give its records."""
+    from agrelle import blocks
+    for bad in (float("nan"), None):
+        pw = fake_sweep(BASE, BASE)
+        if bad is None:
+            del pw["vbc_peak_v"]
+        else:
+            pw["vbc_peak_v"] = bad
+        with pytest.raises(blocks.BlockError, match="base-collector"):
+            flow._power_figs(pw)

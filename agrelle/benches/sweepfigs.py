@@ -219,7 +219,6 @@ def sweep_figures(table: list[dict], ss_tol_db: float = 0.1) -> dict:
     }
 
 
-
 def format_convergence(res: dict) -> str:
     """The convergence re-runs as text: each figure at the sweep's step, its moves, converged or not."""
     c = res.get("convergence")
